@@ -1,0 +1,1 @@
+"""Geometric checks that read a cell back from its GDS."""

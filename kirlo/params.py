@@ -1,0 +1,108 @@
+"""Typed parameters of kirlo's primitives. Every class checks its values against the kit and the project's rules."""
+
+from dataclasses import dataclass, field
+
+from kirlo.tech import DEVICES, RULES, GRID, snap
+
+
+class ParamError(ValueError):
+    pass
+
+
+def _require(ok, name, value, allowed):
+    if not ok:
+        raise ParamError(f"{name} = {value!r} is out of range: allowed {allowed}")
+
+
+def _on_grid(name, value):
+    steps = value / GRID
+    _require(abs(steps - round(steps)) < 1e-6, name, value, f"a multiple of the {GRID} um grid")
+
+
+RING_KINDS = ("ptap", "ntap", "double")
+PAIR_PATTERNS = ("cc", "id")
+
+
+@dataclass(frozen=True)
+class MosParams:
+    device: str
+    w: float            # total width over all fingers, um
+    l: float            # um
+    fingers: int = 1
+
+    def __post_init__(self):
+        _require(self.device in DEVICES, "device", self.device, ", ".join(sorted(DEVICES)))
+        spec = DEVICES[self.device]
+        _require(isinstance(self.fingers, int) and self.fingers >= 1, "fingers", self.fingers,
+                 "an integer of 1 or more")
+        _require(spec["l_min"] - 1e-9 <= self.l <= spec["l_max"] + 1e-9, "l", self.l,
+                 f"{spec['l_min']} to {spec['l_max']} um for {self.device}")
+        _on_grid("l", self.l)
+        _require(self.finger_w >= spec["w_min"] - 1e-9, "w", self.w,
+                 f"at least {spec['w_min']} um per finger for {self.device} "
+                 f"({spec['w_min'] * self.fingers:g} um over {self.fingers} fingers)")
+        _on_grid("w / fingers", self.finger_w)
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+    @property
+    def polarity(self):
+        return DEVICES[self.device]["polarity"]
+
+    @property
+    def model(self):
+        return DEVICES[self.device]["model"]
+
+
+@dataclass(frozen=True)
+class RingParams:
+    kind: str = "ptap"
+    width: float = 0.34     # tap width, um
+    pitch: float = 0.5      # contact pitch along the ring, um
+
+    def __post_init__(self):
+        _require(self.kind in RING_KINDS, "ring kind", self.kind, ", ".join(RING_KINDS))
+        least_width = snap(RULES["licon.size"] + 2 * RULES["licon.diff.enclose.end"])
+        _require(least_width <= self.width <= 5.0, "ring width", self.width, f"{least_width:.2f} to 5 um")
+        _on_grid("ring width", self.width)
+        least_pitch = snap(RULES["mcon.size"] + RULES["mcon.space"])
+        _require(least_pitch <= self.pitch <= 5.0, "ring contact pitch", self.pitch,
+                 f"{least_pitch:.2f} to 5 um")
+        _on_grid("ring contact pitch", self.pitch)
+
+
+@dataclass(frozen=True)
+class PairParams:
+    device: str
+    w: float                # total width of each device, um
+    l: float
+    fingers: int            # fingers of each device
+    dummies: int = 1        # dummy fingers at each row end, and dummy rows above and below (cc)
+    ring: RingParams = field(default_factory=RingParams)
+    pattern: str = "cc"
+
+    def __post_init__(self):
+        _require(self.pattern in PAIR_PATTERNS, "pattern", self.pattern, ", ".join(PAIR_PATTERNS))
+        _require(isinstance(self.fingers, int) and self.fingers >= 4 and self.fingers % 4 == 0,
+                 "fingers", self.fingers,
+                 f"a multiple of 4 for a {'common-centroid' if self.pattern == 'cc' else 'interdigitated'} "
+                 "pair (two-finger units, mirrored)")
+        self.mos  # checks device, w and l
+        _require(isinstance(self.dummies, int) and 1 <= self.dummies <= 4, "dummies", self.dummies, "1 to 4")
+        if self.mos.polarity == "n":
+            _require(self.ring.kind in ("ptap", "double"), "ring kind", self.ring.kind,
+                     f"ptap or double around {self.device}")
+        else:
+            _require(self.ring.kind in ("ntap", "double"), "ring kind", self.ring.kind,
+                     f"ntap or double around {self.device}")
+
+    @property
+    def mos(self):
+        return MosParams(self.device, self.w, self.l, self.fingers)
+
+    @property
+    def units(self):
+        """Two-finger units of each device."""
+        return self.fingers // 2

@@ -1,0 +1,103 @@
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from kirlo import catalog
+from kirlo.layout.draw import Canvas
+from kirlo.tech import LAYERS
+from kirlo.views.lef import lef_text, pin_shapes
+
+LEF = Path(__file__).parent.parent / "lef"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return {name: catalog.layout(name) for name in catalog.CELLS}
+
+
+def layer(canvas, name):
+    return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).merged()
+
+
+@pytest.mark.parametrize("name", sorted(catalog.CELLS))
+def test_origin_and_ports(cells, name):
+    canvas, ports = cells[name]
+    box = canvas.cell.bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert ports == catalog.circuit(name).ports
+    labelled = set()
+    for label in ("li1.label", "met1.label", "met3.label"):
+        for shape in canvas.cell.shapes(canvas.layer(label)).each():
+            labelled.add(shape.text.string)
+    assert labelled == set(ports)
+
+
+@pytest.mark.parametrize("name", sorted(catalog.CELLS))
+def test_ring_is_one_loop(cells, name):
+    canvas, _ = cells[name]
+    for ring_layer in ("tap", "met1"):
+        region = layer(canvas, ring_layer)
+        loops = [p for p in region.each() if p.holes() == 1]
+        assert len(loops) == 1, f"{name}: {ring_layer} has {len(loops)} closed loops"
+    # every diffusion lies inside the hole of the tap loop
+    loop = [p for p in layer(canvas, "tap").each() if p.holes() == 1][0]
+    hole = kdb.Region(kdb.Polygon(list(loop.each_point_hole(0))))
+    assert (layer(canvas, "diff") - hole).is_empty()
+
+
+@pytest.mark.parametrize("name", sorted(catalog.CELLS))
+def test_committed_lef_is_the_generated_one(cells, name):
+    canvas, ports = cells[name]
+    assert (LEF / f"{name}.lef").read_text() == lef_text(canvas.layout, canvas.cell, ports)
+
+
+def test_lef_pins_and_size(cells):
+    canvas, ports = cells["pair_id"]
+    text = lef_text(canvas.layout, canvas.cell, ports)
+    box = canvas.cell.bbox()
+    assert f"SIZE {box.width() / 1000:.3f} BY {box.height() / 1000:.3f} ;" in text
+    for port in ports:
+        assert f"  PIN {port}\n" in text
+    assert text.count("LAYER met3 ;") >= 4
+
+
+def test_label_on_no_metal_fails():
+    canvas = Canvas("lonely")
+    canvas.rect("met1", 0, 0, 1, 1)
+    canvas.label("met1", "a", 3, 3)
+    with pytest.raises(ValueError, match="label 'a' on met1 sits on no met1"):
+        pin_shapes(canvas.cell, canvas.layout, ["a"])
+
+
+def test_port_without_label_fails():
+    canvas = Canvas("unlabelled")
+    canvas.rect("met1", 0, 0, 1, 1)
+    canvas.label("met1", "a", 0.5, 0.5)
+    with pytest.raises(ValueError, match="ports without a labelled shape: b"):
+        pin_shapes(canvas.cell, canvas.layout, ["a", "b"])
+
+
+def test_stray_label_fails():
+    canvas = Canvas("stray")
+    canvas.rect("met1", 0, 0, 1, 1)
+    canvas.label("met1", "x", 0.5, 0.5)
+    with pytest.raises(ValueError, match="label 'x' on met1 is not a port"):
+        pin_shapes(canvas.cell, canvas.layout, ["a"])
+
+
+def test_cell_off_origin_fails():
+    canvas = Canvas("moved")
+    canvas.rect("met1", 1, 1, 2, 2)
+    canvas.label("met1", "a", 1.5, 1.5)
+    with pytest.raises(ValueError, match="lower-left corner at the origin"):
+        lef_text(canvas.layout, canvas.cell, ["a"])
+
+
+def test_build_repeats(cells):
+    canvas, _ = cells["pair_cc"]
+    again, _ = catalog.layout("pair_cc")
+    for name in LAYERS:
+        if name.endswith(".label"):
+            continue
+        assert (layer(canvas, name) ^ layer(again, name)).is_empty(), name
