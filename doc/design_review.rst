@@ -1,0 +1,205 @@
+Design review
+=============
+
+Two reviews of the plan have been written so far, and this table is how we keep track of what they found.
+Each row gives the case that would fail, how much it matters, what changed in kirlo architecture because of it, and the bench or test that will show the fault if it ever comes back.
+Rows R1 to R10 come from "Design review of the plan", and rows R11 to R13 from a second review of the plan filed as issue 7.
+
+We are at step 1 of the order of work in kirlo architecture (devices, rings and the two differential pairs), so most covering benches belong to later parts.
+Each such row names the part and its step, and none of them is written yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A packet lands on one summing node. If nothing holds the summing-node common mode, only 0.54 to 0.70 of the packet reaches Cint (ideal OTA, 5.5 pF on ``sense``, 3 pF Cint). The rest stays on ``sense`` and is cleared at the next reset, and because that share depends on Cx and on pad capacitance the transfer bows by 3 to 4 LSB at 10 bits.
+     - high
+     - An ICMFB holds both summing nodes at vcmi during p2 through two matched capacitors, so it puts no DC current into them. The behavioural model carries the node capacitances and the ICMFB's finite gain. R11 shows that these capacitors must be switched.
+     - icmloop bench for loop gain and settling inside p2 (ota, step 5, not written yet). Behavioural sweep over plus and minus 0.25 pF with and without the ICMFB (behavioural modulator, step 4, not written yet). conv32 at both ends of the span (frontend, step 9, not written yet).
+   * - R2
+     - An OTA bench closed in plain unity feedback sits its inputs at vcmo = 0.6 V. At ss and -40 C the pair's source would need 1.29 V, the tail gives only 2.8 to 6.9 uA, and the unity-gain frequency reads 2.5 MHz, a failure the integrator never has. At ff and 125 C the same bench would hide R3.
+     - high
+     - Every OTA bench closes its loop through an ideal DC shift of vcmo - vcmi, with a feedback factor of 1 and 2 pF per side, so the pair runs at vcmi as in the integrator.
+     - headroom bench printing the input common mode and the tail current at all seven corners, and loopgain at ss_cold and ff_hot (ota, step 5, not written yet).
+   * - R3
+     - A simple PMOS pair with its drains on the second-stage gates keeps only 0.08 to 0.17 V across it at ff and 125 C (source 0.68 V, drain 0.51 V). Its gm/gds drops to 2 to 8 and the OTA reaches 45 to 51 dB. No single vcmi serves both ss, -40 C and ff, 125 C.
+     - high
+     - Folded-cascode first stage, whose folding nodes sit near 0.2 V at every corner.
+     - loopgain dc_gain_db at ff_hot, and the headroom bench requiring 50 mV of Vds - Vdsat on every saturated device at all seven corners (ota, step 5, not written yet).
+   * - R4
+     - With the C-2C inner nodes reset to vcmi, a falling step of the three C-2C bits pulls the middle node to -0.41 V. The reset switch that should be off then conducts and loses up to 16 fC (1.06 LSB) in 450 ns at ff and 125 C, on down-steps only.
+     - high
+     - The inner nodes are reset to vcmo. The 0.71 V step then stays at least 0.11 V inside both rails in either direction.
+     - trimsweep as one transient with 1.2 V steps of both polarities at ff_hot and ss_cold, where codes 6, 7, 8 and 255 must agree between polarities within 0.1 LSB (trim_array, step 7, not written yet).
+   * - R5
+     - A ground plane under the array adds about 12 fF of met3-to-met2 capacitance to each inner C-2C node. Every step from code 8k - 1 to 8k then carries 0.49 to 0.70 LSB of DNL at the capacitance corners.
+     - high
+     - No plane under the C-2C units or their inner routes. The bridge's bottom plate is on ``sense`` and the series capacitors' bottom plates face the LSB end. The sizing code allows at most 8 fF per inner node and sizes the termination from extraction.
+     - trimsweep dnl_lsb on the extracted trim_array at ff_cold, ff_hot and ss_hot (step 7, not written yet). Ladder weights from the sizing code (step 4, not written yet) against an ngspice run of the extracted ladder (step 7, not written yet).
+   * - R6
+     - The plan first took gm/Id = 20 for the input pair. The kit gives 12.5 to 16.9 for pfet_01v8_lvt at L = 1 um, and at ss, 125 C with the cap-high Cc of 2.24 pF the crossing falls to 3.94 MHz, under the specification's limit of 4 MHz.
+     - high
+     - Sizing uses gm/Id tables measured per corner with ngspice. The crossing must reach 5 MHz at the worst corner, and the output pole must stay at least 1.5 times above it at ff and -40 C.
+     - loopgain ugf_mhz at ss_hot (ota, step 5, not written yet). The sizing table against a one-device ngspice run (gm/Id tables, step 4, not written yet).
+   * - R7
+     - CI time did not close on two cores. The first count was about 211 ngspice starts at 6 s of model loading (21 CPU-minutes) and a 256-code alterparam sweep at 0.49 s a code, 113 CPU-minutes in all. signoff's decks include the model files directly and start in 0.3 s, which brings loading down to about one CPU-minute, but the per-code sweep cost is real.
+     - high
+     - Every sweep walks its points inside one transient. The 40-sample trim DNL stretch row was dropped, because mismatch adds about 0.09 LSB of DNL at 3 sigma by calculation. Each bench's time on two cores is recorded.
+     - ``taskset -c 0,1 signoff run``, with one line per bench in the CI time budget note and a total under 40 minutes. Lines are added as benches arrive (the first OTA benches in step 5), and the total can only be checked once every bench exists (step 9, not reached yet).
+   * - R8
+     - An output chopper of native nfet_03v3_nvt at 0.51 V with its gate at 0 V leaks 0.14 uS per um at ff and 125 C, which takes 4.3 dB off the first stage.
+     - medium
+     - The output chopper moves to the folding nodes near 0.2 V, where nfet_01v8_lvt switches turn off hard.
+     - loopgain dc_gain_db at ff_hot with the switches as drawn (chopper quad, step 2, and ota, step 5, neither built yet).
+   * - R9
+     - The reset shorted the outputs through an LVT switch at 0.6 V. With the OTA open in differential mode, its offset pushes the whole second-stage current through 10.6 kOhm at tt, leaving 0.13 V on Cint (about one count), or through 162 kOhm at ss and -40 C, where the outputs rail.
+     - medium
+     - The output short is a native nfet_03v3_nvt of about 10/0.5 um, with under 5 mV across it at 12 uA at ff and 125 C.
+     - A reset bench at ss_cold and ff_hot with a 5 mV offset source, printing the differential output when rst releases (frontend, step 8, not written yet). This bench is still missing from the bench list in kirlo architecture, section Benches and rows.
+   * - R10
+     - Native CMFB sensing pairs that drive the load gates directly have a Vds of -0.13 V at ff and 125 C, so the common-mode loop has no gain there. The kit models the native device only for L from 0.5 to 0.908 um.
+     - medium
+     - PMOS cascode branches hold the native drains near vdda and the difference current is mirrored onto the control node. The parameter class rejects a native L outside 0.5 to 0.9 um.
+     - ``tests/test_params.py::test_native_length_range`` (step 1). cmloop pm_deg at ff_hot and ss_cold, and the headroom bench on the CMFB devices (ota, step 5, not written yet).
+   * - R11
+     - The ICMFB capacitors (about 0.35 pF per side, what is left of the 6 pF summing-node total) are never reset, while every p1 resets ``sense`` and the reference top plates to vcmi. If the replica regulates above vcmi, each p2 takes (5.5 + 0.3) pF times that offset from the summing nodes and only the far plates can give it back. A high-gain ICMFB therefore walks its far plates to the rail and then drops part of the packet on alternate cycles. With a 3 mV replica offset the stand-in loses 16.3 to 16.6 fC per cycle (23 to 24 LSB at N = 1024) for a dC of 0.1 pF or more in either direction, with the sign of dC.
+     - high
+     - Switch the ICMFB capacitors as well. Both plates are reset in p1 (the summing side to vcmi, the far plate to a mid level) and joined in p2, so the loop can deliver its charge afresh every cycle. They are sized for the full-span packet plus the offset, and the stand-in shows 0.35 pF is too small for that. This changes the plan and the ota cell (step 5, not built yet) and the behavioural model (step 4, not built yet).
+     - ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements (no process corner). Later the icmloop bench with a 3 mV replica offset in both signs, printing the far-plate range and the charge per cycle (ota, step 5, not written yet), and a replica offset and far-plate range in the behavioural model (step 4, not written yet).
+   * - R12
+     - Only the inputs and the folding nodes are chopped, so the PMOS load current sources (4/2 um at 4 uA) come after the output chopper and their mismatch becomes a fixed input offset of gm_load / gm1 times their threshold difference. That ratio is 0.39 at tt and 27 C. The kit's mismatch figure for pfet_01v8_lvt gives 5.4 mV sigma for a 4/2 pair, about 6.3 mV at the input at 3 sigma, against the specification's limit of 100 uV. In the converter this offset adds in even and odd cycles alike, 1.13 fC per cycle (1.6 LSB) for 0.39 mV.
+     - medium
+     - A PMOS chopper quad between the load current sources and their cascodes, with the folding sinks kept on the input-pair side of the NMOS quad. The chopper primitive needs a pfet_01v8_lvt option for this (step 2, not built yet), and the OTA uses it (step 5, not built yet).
+     - ``ngspice -b benches/review/load_gm.spice``, run 2026-12-19 at tt and 27 C, and the offset rows of ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements. Later the offset bench over 40 mismatch samples (ota, not written yet), which the order of work puts in step 9 and issue 7 asks to bring forward to step 5.
+   * - R13
+     - One count at N = 32 is 18.75 fF of dC, which is 32 LSB at N = 1024. A loss the model does not carry (switch injection, ICMFB settling) of 7 fC per cycle costs 10 LSB at N = 1024 but moves the N = 32 count by only 0.31, so a count comparison in conv32 passes a circuit that fails the conversion row by ten times.
+     - medium
+     - conv32 also compares the integrator charge after 32 cycles, with the reference packets of any differing decisions added back, within 32 x 0.70 fC = 22.5 fC (7.5 mV differential) at several dC. Reading that charge at two cycle counts as well would separate a per-cycle loss from one-off charge such as the rst release (frontend, step 9, not written yet).
+     - ``python3 benches/review/conv32_resolution.py``, run 2026-12-19 (arithmetic only, no corner).
+
+Runs behind R11 to R13
+----------------------
+
+The summing-node stand-in is a switched-capacitor deck with ideal switches.
+It has 5.5 pF on ``sense`` (Cx = 2 pF + dC against a 2 pF trim drive), 3 pF Cint and 0.15 pF of reference top plate per side, and 0.35 pF ICMFB capacitors.
+The OTA is ideal with a gain of 5e4, and the ICMFB is an ideal amplifier whose output is limited to 0.1 to 1.1 V.
+The error is the charge per cycle over cycles 65 to 96, compared with 1.2 V x dC, and one LSB at N = 1024 is 0.6 pF x 1.2 V / 1024 = 0.703 fC.
+Loop gain is the amplifier gain times 0.7 pF over the 12.5 pF of summing-node common-mode capacitance in p2, so the gains 1e4, 200 and 100 give loop gains of about 560, 11 and 6.
+The table gives error magnitudes for dC of both signs, except that the rows at loop gains of 11 and 6 were run at +0.25 pF only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 24 24
+
+   * - ICMFB capacitors
+     - loop gain
+     - replica offset
+     - error at 0.25 pF
+     - error at 0.01 pF
+   * - as planned
+     - 560
+     - 0
+     - 0.40 fC (0.57 LSB)
+     - 0.01 fC
+   * - as planned
+     - 560
+     - 1 mV
+     - 5.5 to 5.7 fC (7.9 to 8.1 LSB)
+     - 3.4 fC (4.9 LSB)
+   * - as planned
+     - 560
+     - 3 mV
+     - 16.6 fC (23.7 LSB)
+     - 3.4 fC (4.9 LSB)
+   * - as planned
+     - 11
+     - 0 / 3 mV
+     - 6.0 / 13.3 fC (8.6 / 18.9 LSB)
+     -
+   * - as planned
+     - 6
+     - 0 / 3 mV
+     - 11.0 / 14.3 fC (15.7 / 20.3 LSB)
+     -
+   * - reset in p1
+     - 560
+     - 0 to 3 mV
+     - 0.61 to 0.62 fC (0.87 to 0.89 LSB)
+     - 0.02 fC
+
+With the planned capacitors and a high-gain loop the error is zero at dC = 0 and takes the sign of dC on either side, which is a step in the transfer that no trim can remove.
+A low loop gain keeps the far plates off the rail, but it gives back most of the R1 loss.
+Even without an offset the full-span packet alone swings the planned far plates over 0.19 to 1.01 V.
+The switched capacitors reach 0.17 to 1.05 V, so the residue of the fix comes from the small capacitors and not from the offset.
+
+The figures of issue 7 compare with the runs as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 20 40
+
+   * - row
+     - quantity
+     - issue 7
+     - run or arithmetic
+   * - R11
+     - charge taken per p2 at 3 mV
+     - 16 fC
+     - 16.5 fC from ``sense``, 17.4 fC with both reference top plates
+   * - R11
+     - far-plate climb
+     - 24 mV per cycle
+     - 24.7 mV per cycle at dC = 0
+   * - R11
+     - cycles to the rail at dC = 0
+     - about 25
+     - 20 (0.5 V of range at 24.7 mV a cycle)
+   * - R11
+     - loop gain above which it rails
+     - about 11
+     - about 9 by calculation (0.5 V of range, Cint counted in the common mode). At 11 the far plate settles at 1.02 V.
+   * - R11
+     - loss per cycle
+     - up to 16 fC, 23 LSB
+     - 16.3 to 16.6 fC, 23.1 to 23.7 LSB
+   * - R12
+     - load gm, 4/2 um at 4 uA
+     - 40 uS
+     - 24.6 uS at 0.3 V Vsd, 26.6 uS at 0.6 V
+   * - R12
+     - input gm, 40/1 um at 4 uA
+     - 60 uS
+     - 63.5 uS
+   * - R12
+     - input offset per mV of load mismatch
+     - 0.67 mV
+     - 0.39 mV
+   * - R12
+     - load matching needed for 100 uV at 3 sigma
+     - 0.15 mV
+     - 0.26 mV, against 16 mV that the kit gives for a 4/2 pair
+   * - R12
+     - converter error for 1 mV of load mismatch
+     - 1.8 fC, 2.6 LSB
+     - 1.13 fC, 1.6 LSB
+   * - R13
+     - one count at N = 32
+     - 19 fF, 32 LSB
+     - 18.75 fF, 32 LSB
+   * - R13
+     - 7 fC per cycle
+     - 10 LSB, 0.3 count
+     - 9.96 LSB, 0.31 count. Counts at N = 32 differ by one at 121 of 401 points and never by more.
+   * - R13
+     - charge limit for conv32
+     - 22 fC, 7.5 mV
+     - 22.5 fC, 7.5 mV

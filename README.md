@@ -43,5 +43,6 @@ Sizes are from `signoff run signoff/cdc_frontend.toml` of 2026-12-19 (the LEF ch
 | `kirlo/catalog.py` | the catalogued cells |
 | `spice/`, `lef/` | committed views, equal to the rebuilt ones (`make update` renews them) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/review/` | short stand-in decks behind the design review's cases |
 | `doc/` | design review table |
 | `tests/` | pytest, with own inputs in `tests/cases` |
