@@ -88,6 +88,14 @@ def test_shifted_unit_fails(gates):
     assert any("A centroid" in line for line in result.failures)
 
 
+@pytest.mark.parametrize("shift, passes", [(0.002, True), (0.003, False), (-0.003, False)])
+def test_centroid_tolerance(gates, shift, passes):
+    # A moves by 2 shift and the centre of the active gates by shift, so A ends up shift off centre
+    moved = [(g, (b[0] + 2 * shift, b[1], b[2] + 2 * shift, b[3])) if g == "A" else (g, b)
+             for g, b in gates["pair_cc"]]
+    assert judge(moved, rows=True).passed == passes
+
+
 @pytest.mark.parametrize("group", ["A", "B"])
 def test_unequal_groups_fail(gates, group):
     victim = next(item for item in gates["pair_id"] if item[0] == group)
