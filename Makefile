@@ -4,7 +4,7 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv views gds spice lef update test centroid check clean
+.PHONY: all venv views gds spice lef update test centroid ringcheck check clean
 
 all: views
 
@@ -40,6 +40,9 @@ centroid: gds
 	$(PY) -m kirlo.checks.centroid build/gds/pair_cc.gds pair_cc --rows
 	$(PY) -m kirlo.checks.centroid build/gds/pair_id.gds pair_id
 	$(PY) -m kirlo.checks.centroid build/gds/pair_nvt.gds pair_nvt
+
+ringcheck: gds
+	$(PY) -m kirlo.checks.ring --catalog build/gds
 
 check: views
 	@t0=$$(date +%s); $(PY) -m pytest; rc=$$?; echo "pytest: $$(( $$(date +%s) - t0 )) s"; exit $$rc

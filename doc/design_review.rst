@@ -5,8 +5,8 @@ Two reviews of the plan have been written so far, and this table is how we keep 
 Each row gives the case that would fail, how much it matters, what changed in kirlo architecture because of it, and the bench or test that will show the fault if it ever comes back.
 Rows R1 to R10 come from "Design review of the plan", and rows R11 to R13 from a second review of the plan filed as issue 7.
 
-We are at step 1 of the order of work in kirlo architecture (devices, rings and the two differential pairs), so most covering benches belong to later parts.
-Each such row names the part and its step, and none of them is written yet.
+Steps 1 and 2 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors and chopper quads), so most covering benches belong to later parts.
+Each such row names the part and its step, and says where it is not written yet.
 
 Findings
 --------
@@ -59,7 +59,7 @@ Findings
      - An output chopper of native nfet_03v3_nvt at 0.51 V with its gate at 0 V leaks 0.14 uS per um at ff and 125 C, which takes 4.3 dB off the first stage.
      - medium
      - The output chopper moves to the folding nodes near 0.2 V, where nfet_01v8_lvt switches turn off hard.
-     - loopgain dc_gain_db at ff_hot with the switches as drawn (chopper quad, step 2, and ota, step 5, neither built yet).
+     - loopgain dc_gain_db at ff_hot with the switches as drawn (ota, step 5, not written yet). The nfet_01v8_lvt quad itself is the catalogued cell ``chopper`` (step 2), signed off in DRC, LVS and extraction.
    * - R9
      - The reset shorted the outputs through an LVT switch at 0.6 V. With the OTA open in differential mode, its offset pushes the whole second-stage current through 10.6 kOhm at tt, leaving 0.13 V on Cint (about one count), or through 162 kOhm at ss and -40 C, where the outputs rail.
      - medium
@@ -69,7 +69,7 @@ Findings
      - Native CMFB sensing pairs that drive the load gates directly have a Vds of -0.13 V at ff and 125 C, so the common-mode loop has no gain there. The kit models the native device only for L from 0.5 to 0.908 um.
      - medium
      - PMOS cascode branches hold the native drains near vdda and the difference current is mirrored onto the control node. The parameter class rejects a native L outside 0.5 to 0.9 um.
-     - ``tests/test_params.py::test_native_length_range`` (step 1). cmloop pm_deg at ff_hot and ss_cold, and the headroom bench on the CMFB devices (ota, step 5, not written yet).
+     - ``tests/test_params.py::test_native_length_range`` (step 1), ``test_cascode_native_length`` and ``test_chopper_native_length`` (step 2), each refusing a native L of 1 um with the allowed range in the message. cmloop pm_deg at ff_hot and ss_cold, and the headroom bench on the CMFB devices (ota, step 5, not written yet).
    * - R11
      - The ICMFB capacitors (about 0.35 pF per side, what is left of the 6 pF summing-node total) are never reset, while every p1 resets ``sense`` and the reference top plates to vcmi. If the replica regulates above vcmi, each p2 takes (5.5 + 0.3) pF times that offset from the summing nodes and only the far plates can give it back. A high-gain ICMFB therefore walks its far plates to the rail and then drops part of the packet on alternate cycles. With a 3 mV replica offset the stand-in loses 16.3 to 16.6 fC per cycle (23 to 24 LSB at N = 1024) for a dC of 0.1 pF or more in either direction, with the sign of dC.
      - high
@@ -78,7 +78,7 @@ Findings
    * - R12
      - Only the inputs and the folding nodes are chopped, so the PMOS load current sources (4/2 um at 4 uA) come after the output chopper and their mismatch becomes a fixed input offset of gm_load / gm1 times their threshold difference. That ratio is 0.39 at tt and 27 C. The kit's mismatch figure for pfet_01v8_lvt gives 5.4 mV sigma for a 4/2 pair, about 6.3 mV at the input at 3 sigma, against the specification's limit of 100 uV. In the converter this offset adds in even and odd cycles alike, 1.13 fC per cycle (1.6 LSB) for 0.39 mV.
      - medium
-     - A PMOS chopper quad between the load current sources and their cascodes, with the folding sinks kept on the input-pair side of the NMOS quad. The chopper primitive needs a pfet_01v8_lvt option for this (step 2, not built yet), and the OTA uses it (step 5, not built yet).
+     - A PMOS chopper quad between the load current sources and their cascodes, with the folding sinks kept on the input-pair side of the NMOS quad. The chopper primitive takes pfet_01v8_lvt for this, catalogued as ``chopper_p`` (step 2). The OTA that uses it is not built yet (step 5).
      - ``ngspice -b benches/review/load_gm.spice``, run 2026-12-19 at tt and 27 C, and the offset rows of ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements. Later the offset bench over 40 mismatch samples (ota, not written yet), which the order of work puts in step 9 and issue 7 asks to bring forward to step 5.
    * - R13
      - One count at N = 32 is 18.75 fF of dC, which is 32 LSB at N = 1024. A loss the model does not carry (switch injection, ICMFB settling) of 7 fC per cycle costs 10 LSB at N = 1024 but moves the N = 32 count by only 0.31, so a count comparison in conv32 passes a circuit that fails the conversion row by ten times.

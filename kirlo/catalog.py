@@ -2,9 +2,15 @@
 
 from dataclasses import dataclass
 
-from kirlo.params import PairParams, RingParams
+from kirlo.params import (CascodeMirrorParams, ChopperParams, MirrorParams, PairParams, RingParams)
+from kirlo.circuits.chopper import chopper
+from kirlo.circuits.mirror import cascode_mirror, mirror
 from kirlo.circuits.pair import pair
+from kirlo.circuits.ring import ring
+from kirlo.layout.chopper import chopper_layout
+from kirlo.layout.mirror import cascode_mirror_layout, mirror_layout
 from kirlo.layout.pair import pair_layout
+from kirlo.layout.ringcell import ring_layout
 
 
 @dataclass(frozen=True)
@@ -15,23 +21,42 @@ class Entry:
     layout: object
 
 
-CELLS = {
+def _entries(*entries):
+    return {entry.name: entry for entry in entries}
+
+
+P_RING, N_RING = RingParams("ptap"), RingParams("ntap")
+
+CELLS = _entries(
     # OTA input pair: pfet_01v8_lvt 40/1 um, four units of 2 x 5 um per device
-    "pair_cc": Entry("pair_cc",
-                     PairParams("pfet_01v8_lvt", w=40, l=1, fingers=8, dummies=1,
-                                ring=RingParams("ntap"), pattern="cc"),
-                     pair, pair_layout),
+    Entry("pair_cc", PairParams("pfet_01v8_lvt", w=40, l=1, fingers=8, ring=N_RING, pattern="cc"),
+          pair, pair_layout),
     # comparator input pair: nfet_01v8_lvt 8/0.5 um
-    "pair_id": Entry("pair_id",
-                     PairParams("nfet_01v8_lvt", w=8, l=0.5, fingers=4, dummies=1,
-                                ring=RingParams("ptap"), pattern="id"),
-                     pair, pair_layout),
+    Entry("pair_id", PairParams("nfet_01v8_lvt", w=8, l=0.5, fingers=4, ring=P_RING, pattern="id"),
+          pair, pair_layout),
     # output common-mode sensing pair: native nfet_03v3_nvt 4/0.9 um
-    "pair_nvt": Entry("pair_nvt",
-                      PairParams("nfet_03v3_nvt", w=4, l=0.9, fingers=4, dummies=1,
-                                 ring=RingParams("ptap"), pattern="id"),
-                      pair, pair_layout),
-}
+    Entry("pair_nvt", PairParams("nfet_03v3_nvt", w=4, l=0.9, fingers=4, ring=P_RING, pattern="id"),
+          pair, pair_layout),
+    # bias mirror 1:4, nfet_01v8_lvt 2/2 um reference
+    Entry("mirror", MirrorParams("nfet_01v8_lvt", w=2, l=2, fingers=4, ratio=4, ring=P_RING, pattern="cc"),
+          mirror, mirror_layout),
+    # folding sink with its cascode, 1:2, 2/2 um under 2/0.5 um
+    Entry("mirror_cascode",
+          CascodeMirrorParams("nfet_01v8_lvt", w=2, l=2, fingers=4, w_cascode=2, l_cascode=0.5,
+                              fingers_cascode=4, ratio=2, ring=P_RING, pattern="cc"),
+          cascode_mirror, cascode_mirror_layout),
+    # input and folding-node chopper, nfet_01v8_lvt 2/0.35 um per switch
+    Entry("chopper", ChopperParams("nfet_01v8_lvt", w=2, l=0.35, fingers=4, ring=P_RING, pattern="cc"),
+          chopper, chopper_layout),
+    Entry("chopper_nvt", ChopperParams("nfet_03v3_nvt", w=4, l=0.5, fingers=4, ring=P_RING, pattern="cc"),
+          chopper, chopper_layout),
+    # load chopper between PMOS sources and cascodes (design review R12)
+    Entry("chopper_p", ChopperParams("pfet_01v8_lvt", w=4, l=0.35, fingers=4, ring=N_RING, pattern="cc"),
+          chopper, chopper_layout),
+    Entry("guard_ring_p", RingParams("ptap"), ring, ring_layout),
+    Entry("guard_ring_n", RingParams("ntap"), ring, ring_layout),
+    Entry("guard_ring_double", RingParams("double"), ring, ring_layout),
+)
 
 
 def circuit(name):

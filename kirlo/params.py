@@ -21,6 +21,26 @@ def _on_grid(name, value):
 
 RING_KINDS = ("ptap", "ntap", "double")
 PAIR_PATTERNS = ("cc", "id")
+MIRROR_PATTERNS = ("cc", "id")
+
+
+def _ring_suits(device, ring):
+    _require(device in DEVICES, "device", device, ", ".join(sorted(DEVICES)))
+    if DEVICES[device]["polarity"] == "n":
+        _require(ring.kind in ("ptap", "double"), "ring kind", ring.kind, f"ptap or double around {device}")
+    else:
+        _require(ring.kind in ("ntap", "double"), "ring kind", ring.kind, f"ntap or double around {device}")
+
+
+def _common(params, patterns):
+    """Checks that every matched primitive shares: pattern, dummies and ring."""
+    _require(params.pattern in patterns, "pattern", params.pattern, ", ".join(patterns))
+    _require(isinstance(params.dummies, int) and 1 <= params.dummies <= 4, "dummies", params.dummies, "1 to 4")
+    _ring_suits(params.device, params.ring)
+
+
+def _ratio(ratio):
+    _require(isinstance(ratio, int) and 1 <= ratio <= 16, "ratio", ratio, "an integer 1 to 16")
 
 
 @dataclass(frozen=True)
@@ -84,19 +104,12 @@ class PairParams:
     pattern: str = "cc"
 
     def __post_init__(self):
-        _require(self.pattern in PAIR_PATTERNS, "pattern", self.pattern, ", ".join(PAIR_PATTERNS))
+        _common(self, PAIR_PATTERNS)
         _require(isinstance(self.fingers, int) and self.fingers >= 4 and self.fingers % 4 == 0,
                  "fingers", self.fingers,
                  f"a multiple of 4 for a {'common-centroid' if self.pattern == 'cc' else 'interdigitated'} "
                  "pair (two-finger units, mirrored)")
-        self.mos  # checks device, w and l
-        _require(isinstance(self.dummies, int) and 1 <= self.dummies <= 4, "dummies", self.dummies, "1 to 4")
-        if self.mos.polarity == "n":
-            _require(self.ring.kind in ("ptap", "double"), "ring kind", self.ring.kind,
-                     f"ptap or double around {self.device}")
-        else:
-            _require(self.ring.kind in ("ntap", "double"), "ring kind", self.ring.kind,
-                     f"ntap or double around {self.device}")
+        self.mos
 
     @property
     def mos(self):
@@ -106,3 +119,106 @@ class PairParams:
     def units(self):
         """Two-finger units of each device."""
         return self.fingers // 2
+
+
+def _units(fingers, ratio, pattern):
+    """Two-finger units of the reference and the output, checked for a symmetric placement."""
+    _require(isinstance(fingers, int) and fingers >= 2 and fingers % 2 == 0, "fingers", fingers,
+             "an even number of 2 or more (two-finger units)")
+    reference = fingers // 2
+    output = ratio * reference
+    if pattern == "cc":
+        _require(reference % 2 == 0, "fingers", fingers,
+                 "a multiple of 4 for a common-centroid mirror (units split over two rows)")
+    else:
+        _require(reference % 2 == 0 or output % 2 == 0, "ratio", ratio,
+                 f"an even ratio with {reference} reference units, for an interdigitated row "
+                 "that is symmetric about its centre")
+    return reference, output
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    device: str
+    w: float                # reference device, total width
+    l: float
+    fingers: int            # reference device
+    ratio: int = 1          # output over reference
+    dummies: int = 1
+    ring: RingParams = field(default_factory=RingParams)
+    pattern: str = "cc"
+
+    def __post_init__(self):
+        _common(self, MIRROR_PATTERNS)
+        _ratio(self.ratio)
+        _units(self.fingers, self.ratio, self.pattern)
+        self.mos
+
+    @property
+    def mos(self):
+        return MosParams(self.device, self.w, self.l, self.fingers)
+
+    @property
+    def output(self):
+        return MosParams(self.device, self.w * self.ratio, self.l, self.fingers * self.ratio)
+
+    @property
+    def units(self):
+        return _units(self.fingers, self.ratio, self.pattern)
+
+
+@dataclass(frozen=True)
+class CascodeMirrorParams:
+    device: str
+    w: float                # lower reference device
+    l: float
+    fingers: int
+    w_cascode: float        # cascode reference device
+    l_cascode: float
+    fingers_cascode: int
+    ratio: int = 1
+    dummies: int = 1
+    ring: RingParams = field(default_factory=RingParams)
+    pattern: str = "cc"
+
+    def __post_init__(self):
+        _common(self, MIRROR_PATTERNS)
+        _ratio(self.ratio)
+        _units(self.fingers, self.ratio, self.pattern)
+        _units(self.fingers_cascode, self.ratio, self.pattern)
+        self.mos
+        self.cascode
+
+    @property
+    def mos(self):
+        return MosParams(self.device, self.w, self.l, self.fingers)
+
+    @property
+    def cascode(self):
+        try:
+            return MosParams(self.device, self.w_cascode, self.l_cascode, self.fingers_cascode)
+        except ParamError as error:
+            raise ParamError(f"cascode: {error}") from None
+
+
+@dataclass(frozen=True)
+class ChopperParams:
+    device: str
+    w: float                # each switch, total width
+    l: float
+    fingers: int            # each switch
+    dummies: int = 1
+    ring: RingParams = field(default_factory=RingParams)
+    pattern: str = "cc"
+
+    def __post_init__(self):
+        _common(self, MIRROR_PATTERNS)
+        step = 4 if self.pattern == "cc" else 2
+        _require(isinstance(self.fingers, int) and self.fingers >= step and self.fingers % step == 0,
+                 "fingers", self.fingers,
+                 f"a multiple of {step} per switch, so that each switch of the quad is placed symmetrically")
+        self.mos
+
+    @property
+    def mos(self):
+        return MosParams(self.device, self.w, self.l, self.fingers)

@@ -6,16 +6,18 @@ import pytest
 from kirlo import catalog
 from kirlo.checks.centroid import CheckError, ReadError, check, judge, main, read_gates
 from kirlo.layout.pair import placement
+from kirlo.params import PairParams
 from kirlo.tech import LAYERS
 
 CASES = Path(__file__).parent / "cases"
+PAIRS = sorted(name for name, entry in catalog.CELLS.items() if isinstance(entry.params, PairParams))
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     paths = {}
-    for name in catalog.CELLS:
+    for name in PAIRS:
         canvas, _ = catalog.layout(name)
         paths[name] = folder / f"{name}.gds"
         canvas.write(paths[name])
@@ -60,7 +62,7 @@ def test_pair_id_passes(built):
     assert result.passed, result.failures
 
 
-@pytest.mark.parametrize("name", sorted(catalog.CELLS))
+@pytest.mark.parametrize("name", PAIRS)
 def test_every_catalogued_pair_passes(built, name):
     rows = catalog.CELLS[name].params.pattern == "cc"
     result = check(built[name], name, rows=rows)

@@ -34,19 +34,6 @@ def test_origin_and_ports(cells, name):
 
 
 @pytest.mark.parametrize("name", sorted(catalog.CELLS))
-def test_ring_is_one_loop(cells, name):
-    canvas, _ = cells[name]
-    for ring_layer in ("tap", "met1"):
-        region = layer(canvas, ring_layer)
-        loops = [p for p in region.each() if p.holes() == 1]
-        assert len(loops) == 1, f"{name}: {ring_layer} has {len(loops)} closed loops"
-    # every diffusion lies inside the hole of the tap loop
-    loop = [p for p in layer(canvas, "tap").each() if p.holes() == 1][0]
-    hole = kdb.Region(kdb.Polygon(list(loop.each_point_hole(0))))
-    assert (layer(canvas, "diff") - hole).is_empty()
-
-
-@pytest.mark.parametrize("name", sorted(catalog.CELLS))
 def test_committed_lef_is_the_generated_one(cells, name):
     canvas, ports = cells[name]
     assert (LEF / f"{name}.lef").read_text() == lef_text(canvas.layout, canvas.cell, ports)

@@ -1,6 +1,7 @@
 import pytest
 
-from kirlo.params import MosParams, PairParams, ParamError, RingParams
+from kirlo.params import (CascodeMirrorParams, ChopperParams, MirrorParams, MosParams, PairParams, ParamError,
+                          RingParams)
 
 
 def test_lvt_length_limit():
@@ -88,3 +89,64 @@ def test_ring_suits_device():
         PairParams("pfet_01v8_lvt", w=4, l=0.5, fingers=4, ring=RingParams("ptap"))
     with pytest.raises(ParamError, match=r"ring kind = 'ntap' .*ptap or double around nfet_03v3_nvt"):
         PairParams("nfet_03v3_nvt", w=4, l=0.5, fingers=4, ring=RingParams("ntap"))
+
+
+def test_mirror_ratio():
+    MirrorParams("nfet_01v8_lvt", w=2, l=2, fingers=4, ratio=1)
+    MirrorParams("nfet_01v8_lvt", w=2, l=2, fingers=4, ratio=16)
+    for ratio in (0, 17, 2.0):
+        with pytest.raises(ParamError, match=rf"ratio = {ratio} .*an integer 1 to 16"):
+            MirrorParams("nfet_01v8_lvt", w=2, l=2, fingers=4, ratio=ratio)
+
+
+def test_mirror_fingers():
+    with pytest.raises(ParamError, match=r"fingers = 3 .*an even number"):
+        MirrorParams("nfet_01v8_lvt", w=2, l=2, fingers=3, ratio=4, pattern="id")
+    with pytest.raises(ParamError, match=r"fingers = 2 .*multiple of 4 for a common-centroid mirror"):
+        MirrorParams("nfet_01v8_lvt", w=1, l=2, fingers=2, ratio=4, pattern="cc")
+    MirrorParams("nfet_01v8_lvt", w=1, l=2, fingers=2, ratio=4, pattern="id")
+
+
+def test_mirror_symmetric_row():
+    # one reference unit and three output units: both counts odd, so no row reads the same from both ends
+    with pytest.raises(ParamError, match=r"ratio = 3 .*symmetric about its centre"):
+        MirrorParams("nfet_01v8_lvt", w=1, l=2, fingers=2, ratio=3, pattern="id")
+    MirrorParams("nfet_01v8_lvt", w=2, l=2, fingers=4, ratio=3, pattern="id")
+
+
+def test_cascode_native_length():
+    CascodeMirrorParams("nfet_03v3_nvt", w=2, l=0.9, fingers=4, w_cascode=2, l_cascode=0.5, fingers_cascode=4)
+    with pytest.raises(ParamError, match=r"l = 1\.0 .*0\.5 to 0\.9 um for nfet_03v3_nvt"):
+        CascodeMirrorParams("nfet_03v3_nvt", w=2, l=1.0, fingers=4, w_cascode=2, l_cascode=0.5, fingers_cascode=4)
+    with pytest.raises(ParamError, match=r"cascode: l = 1\.0 .*0\.5 to 0\.9 um"):
+        CascodeMirrorParams("nfet_03v3_nvt", w=2, l=0.5, fingers=4, w_cascode=2, l_cascode=1.0, fingers_cascode=4)
+
+
+def test_cascode_ratio():
+    with pytest.raises(ParamError, match=r"ratio = 0"):
+        CascodeMirrorParams("nfet_01v8_lvt", w=2, l=2, fingers=4, w_cascode=2, l_cascode=0.5, fingers_cascode=4,
+                            ratio=0)
+
+
+def test_chopper_native_length():
+    ChopperParams("nfet_03v3_nvt", w=4, l=0.5, fingers=4)
+    with pytest.raises(ParamError, match=r"l = 1\.0 .*0\.5 to 0\.9 um for nfet_03v3_nvt"):
+        ChopperParams("nfet_03v3_nvt", w=4, l=1.0, fingers=4)
+
+
+def test_chopper_finger_count():
+    ChopperParams("nfet_01v8_lvt", w=2, l=0.35, fingers=2, pattern="id")
+    for fingers in (1, 3, 5):
+        with pytest.raises(ParamError, match=rf"fingers = {fingers} .*multiple of 2 per switch"):
+            ChopperParams("nfet_01v8_lvt", w=2, l=0.35, fingers=fingers, pattern="id")
+    for fingers in (2, 6):
+        with pytest.raises(ParamError, match=rf"fingers = {fingers} .*multiple of 4 per switch"):
+            ChopperParams("nfet_01v8_lvt", w=2.4, l=0.35, fingers=fingers, pattern="cc")
+
+
+def test_chopper_device_and_ring():
+    ChopperParams("pfet_01v8_lvt", w=4, l=0.35, fingers=4, ring=RingParams("ntap"))
+    with pytest.raises(ParamError, match=r"ring kind = 'ptap' .*ntap or double around pfet_01v8_lvt"):
+        ChopperParams("pfet_01v8_lvt", w=4, l=0.35, fingers=4, ring=RingParams("ptap"))
+    with pytest.raises(ParamError, match=r"device = 'nfet_nokit'"):
+        ChopperParams("nfet_nokit", w=4, l=0.35, fingers=4)

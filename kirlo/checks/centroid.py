@@ -4,9 +4,10 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
+
+from kirlo.checks import gds
 
 from kirlo.tech import LAYERS, GRID
 
@@ -134,18 +135,7 @@ def judge(gates, rows=False):
 
 
 def read_layout(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise ReadError(f"no file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ReadError(f"cannot read {path}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ReadError(f"no cell {cell_name} in {path}")
-    return layout, cell
+    return gds.read_layout(path, cell_name, ReadError)
 
 
 def gate_nets(path, cell_name):

@@ -1,27 +1,20 @@
 """Differential pair: devices A and B on a shared source, with their dummies."""
 
+from kirlo.circuits.dummies import dummy_devices
 from kirlo.netlist import Circuit, Mos
+from kirlo.patterns import pair_rows, unit_row
+
+NETS = {"gate": {"A": "ga", "B": "gb"}, "drain": {"A": "da", "B": "db"}, "source": {"A": "s", "B": "s"}}
 
 
 def pair(name, params, body="b", guard="guard"):
-    wf = params.mos.finger_w
-    ports = ["da", "db", "ga", "gb", "s", body]
-    if params.ring.kind == "double":
-        ports.append(guard)
+    ports = ["da", "db", "ga", "gb", "s", body] + ([guard] if params.ring.kind == "double" else [])
     circuit = Circuit(name, ports)
     for side in ("a", "b"):
         pins = {"d": "d" + side, "g": "g" + side, "s": "s", "b": body}
         circuit.devices.append(Mos("M" + side.upper(), params.device, pins, params.w, params.l, params.fingers))
-
-    # end dummies share the source diffusion; dummy rows have every terminal on the body
-    active_rows = 2 if params.pattern == "cc" else 1
-    per_row = 2 * params.units // active_rows + 2 * params.dummies
-    ends = active_rows * 2 * params.dummies
-    rows = 2 * params.dummies * per_row if params.pattern == "cc" else 0
-    if ends:
-        pins = {"d": "s", "g": body, "s": "s", "b": body}
-        circuit.devices.append(Mos("MDS", params.device, pins, round(wf * ends, 6), params.l, ends))
-    if rows:
-        pins = {"d": body, "g": body, "s": body, "b": body}
-        circuit.devices.append(Mos("MDB", params.device, pins, round(wf * rows, 6), params.l, rows))
+    wf = params.mos.finger_w
+    rows = [unit_row(letters, params.dummies, body, **NETS) + (params.l, wf)
+            for letters in pair_rows(params.pattern, params.units)]
+    circuit.devices += dummy_devices(params.device, body, rows, params.dummies if params.pattern == "cc" else 0)
     return circuit

@@ -1,6 +1,6 @@
 # kirlo
 
-kirlo draws the matched analog structures of SKY130 sensor interfaces from typed Python parameters: differential pairs, mirrors, chopper switches, unit-capacitor arrays and their guard rings. Each catalogued cell is generated into a SPICE netlist (through Hdl21), a GDS layout drawn with klayout.db from our own devices, never the kit's PCells, and a LEF abstract. The cells are built for the front end of a first-order incremental capacitance-to-digital converter at 1.2 V and 1 MHz, which is the block that the specification in `signoff/cdc_frontend.limits.toml` describes.
+kirlo draws the matched analog structures of SKY130 sensor interfaces from typed Python parameters: differential pairs, mirrors, chopper switches and their guard rings, with unit-capacitor arrays to come. Each catalogued cell is generated into a SPICE netlist (through Hdl21), a GDS layout drawn with klayout.db from our own devices, never the kit's PCells, and a LEF abstract. The cells are built for the front end of a first-order incremental capacitance-to-digital converter at 1.2 V and 1 MHz, which is the block that the specification in `signoff/cdc_frontend.limits.toml` describes.
 
 ## Set-up
 
@@ -15,20 +15,33 @@ The venv holds hdl21 and sky130-hdl21 7.0.0, and the netlists are written throug
 
 ## Catalogued cells
 
-| cell | use | device | W/L per device (um) | fingers per device | pattern | ring | size (um) |
+Every cell is built from two-finger units that share their drain (chopper switches from single fingers round the quad), with one dummy finger at each row end, and sits inside a closed guard ring. The common-centroid cells also have a dummy row above and below. Every dummy gate is tied to the ring. The pair and the chopper quad are routed so that a half turn of the layout exchanges their matched devices, so both see the same wiring capacitance.
+
+| cell | use | device | W/L (um) | fingers | pattern | ring | size (um) |
 |---|---|---|---|---|---|---|---|
-| `pair_cc` | OTA input pair | pfet_01v8_lvt | 40 / 1 | 8 | common centroid, ABBA over BAAB, dummy rows above and below | n tap | 21.00 x 27.26 |
-| `pair_id` | comparator input pair | nfet_01v8_lvt | 8 / 0.5 | 4 | interdigitated, AABBBBAA | p tap | 15.89 x 7.10 |
-| `pair_nvt` | output common-mode sensing pair | nfet_03v3_nvt | 4 / 0.9 | 4 | interdigitated, AABBBBAA | p tap | 19.89 x 6.10 |
+| `pair_cc` | OTA input pair | pfet_01v8_lvt | 40 / 1 each | 8 each | common centroid, ABBA over BAAB | n tap | 21.00 x 27.40 |
+| `pair_id` | comparator input pair | nfet_01v8_lvt | 8 / 0.5 each | 4 each | interdigitated, AABBBBAA | p tap | 15.89 x 7.10 |
+| `pair_nvt` | output common-mode sensing pair | nfet_03v3_nvt | 4 / 0.9 each | 4 each | interdigitated, AABBBBAA | p tap | 19.89 x 6.10 |
+| `mirror` | bias mirror 1:4 | nfet_01v8_lvt | 2 / 2 reference | 4 reference | common centroid, BBABB in two rows | p tap | 34.01 x 9.29 |
+| `mirror_cascode` | folding sink 1:2 with cascode | nfet_01v8_lvt | 2 / 2 under 2 / 0.5 | 4 and 4 reference | common centroid, BAB in two rows each | p tap | 26.97 x 17.21 |
+| `chopper` | input and folding-node chopper | nfet_01v8_lvt | 2 / 0.35 each switch | 4 each | common centroid, two rows | p tap | 15.99 x 10.67 |
+| `chopper_nvt` | native chopper | nfet_03v3_nvt | 4 / 0.5 each switch | 4 each | common centroid, two rows | p tap | 17.49 x 12.67 |
+| `chopper_p` | PMOS load chopper (design review R12) | pfet_01v8_lvt | 4 / 0.35 each switch | 4 each | common centroid, two rows | n tap | 16.10 x 12.78 |
+| `guard_ring_p`, `guard_ring_n`, `guard_ring_double` | the ring primitive alone | | | | | p, n, p inside n | 4.93, 5.04, 7.14 square |
 
-Sizes are from `signoff run signoff/cdc_frontend.toml` of 2026-12-19 (the LEF check, no corner). Each pair is built from two-finger units that share their drain, with one dummy finger at each row end. The common-centroid pair also has a dummy row above and below, and its routing is symmetric under a half turn that exchanges A and B, so both devices see the same wiring capacitance. Every dummy gate is tied to the ring.
+Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner). The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
 
-| port | net |
+| cell | ports |
 |---|---|
-| `da`, `db` | drains of A and B (met3) |
-| `ga`, `gb` | gates of A and B (met3) |
-| `s` | common source, on both sides (met3) |
-| `b` | body, the guard ring (met1) |
+| pairs | `da`, `db` drains, `ga`, `gb` gates, `s` common source (met3), `b` body ring (met1) |
+| `mirror` | `iin` reference input (drain and gates), `out`, `s`, `b` |
+| `mirror_cascode` | `iin` (cascode drain and lower gates), `out`, `vcas` cascode gates, `s`, `b` |
+| choppers | `ip`, `in` inputs, `op`, `on` outputs, `ck` (straight), `ckb` (crossed), `b` |
+| ring cells | `b` inner ring, `guard` outer ring of the double ring |
+
+## Own checks
+
+`make centroid` reads each pair's GDS, finds every gate and its net, and requires both devices' centroids on the centre of the active gates (within half the grid), equal gate area, and dummies at every row end and, for common centroid, dummy rows above and below. `make ringcheck` reads every catalogued cell's GDS and proves that its tap ring is one closed loop on tap, implant, li1 and met1, contacted along its whole length, with every diffusion, gate, well and capacitor inside its hole. A planted fault in `tests/faults` leaves a ring segment out of the generator, and `signoff run` requires `make ringcheck` to fail on it.
 
 ## Layout of the repository
 
@@ -37,12 +50,13 @@ Sizes are from `signoff run signoff/cdc_frontend.toml` of 2026-12-19 (the LEF ch
 | `kirlo/tech.py` | SKY130 layer numbers and the rule values that the drawing code uses |
 | `kirlo/params.py` | parameter classes, which refuse values outside the kit or the project's rules |
 | `kirlo/circuits/`, `kirlo/netlist.py` | netlist descriptions, and their SPICE through Hdl21 or plain |
-| `kirlo/layout/` | devices, taps and rings, and the pair generator |
+| `kirlo/patterns.py` | placement patterns: the order of units and fingers along each row |
+| `kirlo/layout/` | devices, taps and rings, the array router, and the pair, mirror, chopper and ring generators |
 | `kirlo/views/lef.py` | LEF abstracts |
-| `kirlo/checks/centroid.py` | common-centroid and dummy check, read from the GDS (`make centroid`) |
+| `kirlo/checks/` | common-centroid check (`make centroid`) and guard-ring check (`make ringcheck`), both read from the GDS |
 | `kirlo/catalog.py` | the catalogued cells |
 | `spice/`, `lef/` | committed views, equal to the rebuilt ones (`make update` renews them) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `benches/review/` | short stand-in decks behind the design review's cases |
 | `doc/` | design review table |
-| `tests/` | pytest, with own inputs in `tests/cases` |
+| `tests/` | pytest, with own inputs in `tests/cases` and planted faults in `tests/faults` |
