@@ -4,7 +4,7 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv views gds spice lef update test centroid ringcheck check clean
+.PHONY: all venv views gds spice lef update capreport test centroid ringcheck check clean
 
 all: views
 
@@ -28,23 +28,27 @@ spice: venv
 lef: venv
 	$(PY) -m kirlo.build lef build/lef
 
-# copy the rebuilt small views over the committed ones
-update: spice lef
+# group and parasitic capacitance of the array, from signoff's extraction
+capreport: gds
+	signoff extract signoff/cdc_frontend.toml cap_array
+	$(PY) -m kirlo.views.capreport build/extracted/cap_array.spice build/doc/cap_array.md
+
+# copy the rebuilt small views and reports over the committed ones
+update: spice lef capreport
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
+	cp build/doc/cap_array.md doc/
 
 test: views
 	$(PY) -m pytest
 
 centroid: gds
-	$(PY) -m kirlo.checks.centroid build/gds/pair_cc.gds pair_cc --rows
-	$(PY) -m kirlo.checks.centroid build/gds/pair_id.gds pair_id
-	$(PY) -m kirlo.checks.centroid build/gds/pair_nvt.gds pair_nvt
+	$(PY) -m kirlo.checks.centroid --catalog build/gds
 
 ringcheck: gds
 	$(PY) -m kirlo.checks.ring --catalog build/gds
 
-check: views
+check: views capreport
 	@t0=$$(date +%s); $(PY) -m pytest; rc=$$?; echo "pytest: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 	@t0=$$(date +%s); signoff run signoff/cdc_frontend.toml; rc=$$?; echo "signoff run: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 

@@ -5,7 +5,7 @@ Two reviews of the plan have been written so far, and this table is how we keep 
 Each row gives the case that would fail, how much it matters, what changed in kirlo architecture because of it, and the bench or test that will show the fault if it ever comes back.
 Rows R1 to R10 come from "Design review of the plan", and rows R11 to R13 from a second review of the plan filed as issue 7.
 
-Steps 1 and 2 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors and chopper quads), so most covering benches belong to later parts.
+Steps 1 to 3 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads and the unit-capacitor array), so most covering benches belong to later parts.
 Each such row names the part and its step, and says where it is not written yet.
 
 Findings
@@ -44,7 +44,7 @@ Findings
      - A ground plane under the array adds about 12 fF of met3-to-met2 capacitance to each inner C-2C node. Every step from code 8k - 1 to 8k then carries 0.49 to 0.70 LSB of DNL at the capacitance corners.
      - high
      - No plane under the C-2C units or their inner routes. The bridge's bottom plate is on ``sense`` and the series capacitors' bottom plates face the LSB end. The sizing code allows at most 8 fF per inner node and sizes the termination from extraction.
-     - trimsweep dnl_lsb on the extracted trim_array at ff_cold, ff_hot and ss_hot (step 7, not written yet). Ladder weights from the sizing code (step 4, not written yet) against an ngspice run of the extracted ladder (step 7, not written yet).
+     - The cap_array generator takes a plane flag per group and cuts the met1 plane under a group without one, with its units and tracks (step 3, ``tests/test_layout.py::test_cap_array_plane_follows_groups``). trimsweep dnl_lsb on the extracted trim_array at ff_cold, ff_hot and ss_hot (step 7, not written yet). Ladder weights from the sizing code (step 4, not written yet) against an ngspice run of the extracted ladder (step 7, not written yet).
    * - R6
      - The plan first took gm/Id = 20 for the input pair. The kit gives 12.5 to 16.9 for pfet_01v8_lvt at L = 1 um, and at ss, 125 C with the cap-high Cc of 2.24 pF the crossing falls to 3.94 MHz, under the specification's limit of 4 MHz.
      - high

@@ -2,11 +2,14 @@
 
 from dataclasses import dataclass
 
-from kirlo.params import (CascodeMirrorParams, ChopperParams, MirrorParams, PairParams, RingParams)
+from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, MirrorParams, PairParams,
+                          RingParams)
+from kirlo.circuits.caps import cap_array
 from kirlo.circuits.chopper import chopper
 from kirlo.circuits.mirror import cascode_mirror, mirror
 from kirlo.circuits.pair import pair
 from kirlo.circuits.ring import ring
+from kirlo.layout.caps import cap_array_layout
 from kirlo.layout.chopper import chopper_layout
 from kirlo.layout.mirror import cascode_mirror_layout, mirror_layout
 from kirlo.layout.pair import pair_layout
@@ -53,6 +56,8 @@ CELLS = _entries(
     # load chopper between PMOS sources and cascodes (design review R12)
     Entry("chopper_p", ChopperParams("pfet_01v8_lvt", w=4, l=0.35, fingers=4, ring=N_RING, pattern="cc"),
           chopper, chopper_layout),
+    # five binary bits of 100 fF units
+    Entry("cap_array", CapArrayParams(unit=6.92, groups=(1, 2, 4, 8, 16)), cap_array, cap_array_layout),
     Entry("guard_ring_p", RingParams("ptap"), ring, ring_layout),
     Entry("guard_ring_n", RingParams("ntap"), ring, ring_layout),
     Entry("guard_ring_double", RingParams("double"), ring, ring_layout),

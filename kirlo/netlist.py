@@ -27,6 +27,16 @@ class Mos:
         return DEVICES[self.device]["model"]
 
 
+@dataclass(frozen=True)
+class Mim:
+    name: str
+    top: str                        # capm plate, written first
+    bottom: str                     # met3 plate
+    w: float                        # capm width and length, um
+    l: float
+    model: str = "sky130_fd_pr__cap_mim_m3_1"
+
+
 @dataclass
 class Circuit:
     name: str
@@ -36,10 +46,16 @@ class Circuit:
     def nets(self):
         found = list(self.ports)
         for device in self.devices:
-            for pin in MOS_PINS:
-                if device.pins[pin] not in found:
-                    found.append(device.pins[pin])
+            for net in _terminals(device):
+                if net not in found:
+                    found.append(net)
         return found
+
+
+def _terminals(device):
+    if isinstance(device, Mim):
+        return [device.top, device.bottom]
+    return [device.pins[pin] for pin in MOS_PINS]
 
 
 def _number(value):
@@ -50,9 +66,12 @@ def plain_spice(circuit):
     lines = [f"* {circuit.name}, written by kirlo.netlist (plain SPICE)", "",
              f".SUBCKT {circuit.name} " + " ".join(circuit.ports)]
     for device in circuit.devices:
-        nodes = " ".join(device.pins[p] for p in MOS_PINS)
-        lines.append(f"X{device.name} {nodes} {device.model} "
-                     f"w={_number(device.w)} l={_number(device.l)} nf={device.nf} m=1")
+        nodes = " ".join(_terminals(device))
+        if isinstance(device, Mim):
+            lines.append(f"X{device.name} {nodes} {device.model} w={_number(device.w)} l={_number(device.l)} m=1")
+        else:
+            lines.append(f"X{device.name} {nodes} {device.model} "
+                         f"w={_number(device.w)} l={_number(device.l)} nf={device.nf} m=1")
     lines += [".ENDS", ""]
     return "\n".join(lines)
 
@@ -83,9 +102,13 @@ def hdl21_module(circuit):
         signal = h.Port(name=name) if name in circuit.ports else h.Signal(name=name)
         signals[name] = module.add(signal)
     for device in circuit.devices:
-        primitive = getattr(sky.primitives, _HDL21_MOS[device.device])
-        params = sky.Sky130MosParams(w=device.w, l=device.l, nf=device.nf)
-        instance = primitive(params)(**{pin: signals[device.pins[pin]] for pin in MOS_PINS})
+        if isinstance(device, Mim):
+            params = sky.Sky130MimParams(w=device.w, l=device.l)
+            instance = sky.primitives.MIM_M3(params)(p=signals[device.top], n=signals[device.bottom])
+        else:
+            primitive = getattr(sky.primitives, _HDL21_MOS[device.device])
+            params = sky.Sky130MosParams(w=device.w, l=device.l, nf=device.nf)
+            instance = primitive(params)(**{pin: signals[device.pins[pin]] for pin in MOS_PINS})
         module.add(instance, name=device.name)
     return module
 
@@ -114,7 +137,7 @@ _PARAM = re.compile(r"(\w+)\s*=\s*'?([^'\s]+)'?")
 
 
 def read_devices(text):
-    """Devices of the first subcircuit of a SPICE text: sorted (model, d, g, s, b, w, l, nf) tuples.
+    """Devices of the first subcircuit of a SPICE text: sorted (model, terminals, w, l, nf) tuples.
 
     Raises ValueError on a line it cannot read.
     """
@@ -144,15 +167,17 @@ def read_devices(text):
             body = line.split("=")[0].split()
             tail = line[len(" ".join(body[:-1])):]
             fields = body[:-1]
-            if len(fields) != 6:
+            model = fields[-1].lower()
+            count = 2 if "cap_mim" in model else 4
+            if len(fields) != count + 2:
                 raise ValueError(f"cannot read device line: {line!r}")
             params = dict(_PARAM.findall(tail))
             try:
                 w, l, nf = float(params["w"]), float(params["l"]), int(float(params.get("nf", 1)))
             except (KeyError, ValueError) as error:
                 raise ValueError(f"device without plain w, l: {line!r}") from error
-            model = fields[5].lower()
-            devices.append((model, *[f.lower() for f in fields[1:5]], round(w, 6), round(l, 6), nf))
+            terminals = tuple(f.lower() for f in fields[1:-1])
+            devices.append((model, terminals, round(w, 6), round(l, 6), nf))
         elif inside and word.startswith("."):
             continue
         elif inside:

@@ -222,3 +222,36 @@ class ChopperParams:
     @property
     def mos(self):
         return MosParams(self.device, self.w, self.l, self.fingers)
+
+
+@dataclass(frozen=True)
+class CapArrayParams:
+    unit: float = 6.92              # side of the square capm of one unit, um (100 fF)
+    groups: tuple = (1, 2, 4, 8, 16)
+    plane: tuple = None             # grounded met1 plane under each group; None puts one under all
+    dummies: int = 1                # rings of dummy units around the array
+    ring: RingParams = field(default_factory=RingParams)
+
+    def __post_init__(self):
+        _require(1.0 <= self.unit <= 30.0, "unit", self.unit, "1 to 30 um (capm width)")
+        _on_grid("unit", self.unit)
+        _require(isinstance(self.groups, tuple) and self.groups
+                 and all(isinstance(n, int) and n >= 1 for n in self.groups),
+                 "groups", self.groups, "a tuple of unit counts of 1 or more")
+        odd = [n for n in self.groups if n % 2]
+        _require(len(odd) <= 1, "groups", self.groups,
+                 "at most one group with an odd count, which takes the centre unit")
+        _require(self.plane is None or (isinstance(self.plane, tuple) and len(self.plane) == len(self.groups)
+                                        and all(isinstance(flag, bool) for flag in self.plane)),
+                 "plane", self.plane, f"None or a tuple of {len(self.groups)} booleans")
+        _require(isinstance(self.dummies, int) and 1 <= self.dummies <= 2, "dummies", self.dummies, "1 or 2")
+        _require(self.ring.kind in ("ptap", "double"), "ring kind", self.ring.kind, "ptap or double around capacitors")
+
+    @property
+    def planes(self):
+        return self.plane if self.plane is not None else (True,) * len(self.groups)
+
+    @property
+    def unit_farads(self):
+        """Nominal unit capacitance from the kit's MIM model, 2 fF/um2 over (w + 0.15)(l + 0.15)."""
+        return 2e-15 * (self.unit + 0.15) ** 2

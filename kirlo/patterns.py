@@ -1,4 +1,6 @@
-"""Placement patterns: the order of matched units along a row."""
+"""Placement patterns: the order of matched units along a row, and common-centroid grids."""
+
+import math
 
 
 def spread(counts):
@@ -105,3 +107,67 @@ def chopper_rows(pattern, fingers, body, dummies):
     if pattern == "cc":
         return [chopper_row(fingers // 2, start, body, dummies) for start in ("p", "n")]
     return [chopper_row(fingers, "p", body, dummies)]
+
+
+def grid_size(active, centre):
+    """Rows and columns of a near-square grid that holds `active` units, rows no more than columns.
+
+    With centre both are odd, so that a centre position exists; otherwise their product is even.
+    The score weighs spare positions against the difference of rows and columns.
+    """
+    best = None
+    for rows in range(1, active + 1):
+        for columns in range(rows, active + 2):
+            if rows * columns < active:
+                continue
+            if centre and (rows % 2 == 0 or columns % 2 == 0):
+                continue
+            if not centre and (rows * columns) % 2:
+                continue
+            score = (rows * columns + 2 * (columns - rows), rows)
+            if best is None or score < best[0]:
+                best = (score, rows, columns)
+            break
+    return best[1], best[2]
+
+
+def centroid_grid(groups):
+    """A grid of group indices, point-symmetric about its centre, with None for spare positions.
+
+    groups lists unit counts; one odd group takes the centre. Pairs of positions that mirror each
+    other through the centre are handed out from the centre outwards with the groups spread evenly,
+    and the spare pairs go to the outermost positions.
+    """
+    odd = [k for k, n in enumerate(groups) if n % 2]
+    active = sum(groups)
+    rows, columns = grid_size(active, bool(odd))
+    cy, cx = (rows - 1) / 2, (columns - 1) / 2
+    cells = [(r, c) for r in range(rows) for c in range(columns)]
+    grid = [[None] * columns for _ in range(rows)]
+    if odd:
+        grid[int(cy)][int(cx)] = odd[0]
+    pairs = []
+    for r, c in cells:
+        mirror = (rows - 1 - r, columns - 1 - c)
+        if (r, c) < mirror:
+            pairs.append(((r, c), mirror))
+    pairs.sort(key=lambda p: (round((p[0][0] - cy) ** 2 + (p[0][1] - cx) ** 2, 6),
+                              round(math.atan2(p[0][0] - cy, p[0][1] - cx), 6)))
+    counts = {chr(65 + k): n // 2 for k, n in enumerate(groups) if n // 2}
+    order = spread(counts)
+    for (first, second), letter in zip(pairs, order):
+        k = ord(letter) - 65
+        grid[first[0]][first[1]] = k
+        grid[second[0]][second[1]] = k
+    return grid
+
+
+def cap_grid(groups, dummies):
+    """centroid_grid with `dummies` rings of dummy positions (None) around it: grid[row][column], row 0 at the bottom."""
+    inner = centroid_grid(groups)
+    columns = len(inner[0]) + 2 * dummies
+    grid = [[None] * columns for _ in range(dummies)]
+    for row in inner:
+        grid.append([None] * dummies + list(row) + [None] * dummies)
+    grid += [[None] * columns for _ in range(dummies)]
+    return grid

@@ -19,6 +19,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -33,6 +35,7 @@ LAYERS = {
     "met2.label": (69, 5),
     "met3.label": (70, 5),
     "met4.label": (71, 5),
+    "met5.label": (72, 5),
     "nwell.label": (64, 5),
 }
 
@@ -129,6 +132,20 @@ RULES = {
     "met4.via3.enclose": 0.065,
     "met4.width": 0.30,
     "met4.space": 0.30,
+    # via4 and met5
+    "via4.size": 0.80,
+    "via4.space": 0.80,
+    "met4.via4.enclose": 0.19,
+    "met5.via4.enclose": 0.31,
+    "met5.width": 1.60,
+    "met5.space": 1.60,
+    # MIM capacitor
+    "capm.width": 1.0,
+    "capm.space": 0.84,
+    "met3.capm.enclose": 0.14,
+    "capm.via3.enclose": 0.14,
+    "capm.met3.space": 1.34,        # unrelated met3 to capm, Magic's capm.11
+    "capm.via2.space": 0.10,
 }
 
 # kit devices that kirlo draws: model name and the implant stack of its gate region

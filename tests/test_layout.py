@@ -27,7 +27,7 @@ def test_origin_and_ports(cells, name):
     assert (box.left, box.bottom) == (0, 0)
     assert ports == catalog.circuit(name).ports
     labelled = set()
-    for label in ("li1.label", "met1.label", "met3.label"):
+    for label in ("li1.label", "met1.label", "met3.label", "met4.label"):
         for shape in canvas.cell.shapes(canvas.layer(label)).each():
             labelled.add(shape.text.string)
     assert labelled == set(ports)
@@ -88,3 +88,26 @@ def test_build_repeats(cells):
         if name.endswith(".label"):
             continue
         assert (layer(canvas, name) ^ layer(again, name)).is_empty(), name
+
+
+def test_cap_array_plane_follows_groups():
+    from kirlo.layout.caps import cap_array_layout
+    from kirlo.params import CapArrayParams
+    from kirlo.patterns import cap_grid
+
+    params = CapArrayParams(unit=2.0, groups=(1, 2, 4), plane=(True, True, False))
+    canvas, _ = cap_array_layout("plane_test", params)
+    plane = layer(canvas, "met1")
+    capm = [p for p in layer(canvas, "capm").each()]
+    # capm polygons sorted into the grid by position
+    grid = cap_grid(params.groups, params.dummies)
+    xs = sorted({p.bbox().left for p in capm})
+    ys = sorted({p.bbox().bottom for p in capm})
+    for polygon in capm:
+        box = polygon.bbox()
+        group = grid[ys.index(box.bottom)][xs.index(box.left)]
+        under = plane & kdb.Region(box)
+        if group == 2:
+            assert under.is_empty()
+        else:
+            assert under.area() == box.area()

@@ -32,7 +32,7 @@ def test_committed_netlist_is_the_generated_one(name):
 def test_sizes_in_plain_microns():
     circuit = catalog.circuit("pair_cc")
     _, devices = read_devices(plain_spice(circuit))
-    widths = {(d[1], d[2]): (d[5], d[6], d[7]) for d in devices}
+    widths = {(d[1][0], d[1][1]): (d[2], d[3], d[4]) for d in devices}
     assert widths[("da", "ga")] == (40.0, 1.0, 8)
     assert "w='40'" in hdl21_spice(circuit)
 
@@ -47,9 +47,18 @@ X2 b a b a sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
     ports, devices = read_devices(text)
     assert ports == ["a", "b"]
     assert devices == sorted([
-        ("sky130_fd_pr__nfet_01v8_lvt", "a", "b", "a", "b", 1.0, 0.5, 1),
-        ("sky130_fd_pr__nfet_01v8_lvt", "b", "a", "b", "a", 2.0, 0.5, 1),
+        ("sky130_fd_pr__nfet_01v8_lvt", ("a", "b", "a", "b"), 1.0, 0.5, 1),
+        ("sky130_fd_pr__nfet_01v8_lvt", ("b", "a", "b", "a"), 2.0, 0.5, 1),
     ])
+
+
+def test_reader_takes_mim_top_plate_first():
+    text = """* one capacitor
+.subckt cell t b
+X1 t b sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
+.ends
+"""
+    assert read_devices(text)[1] == [("sky130_fd_pr__cap_mim_m3_1", ("t", "b"), 6.92, 6.92, 1)]
 
 
 @pytest.mark.parametrize("text, message", [

@@ -1,6 +1,6 @@
 import pytest
 
-from kirlo.params import (CascodeMirrorParams, ChopperParams, MirrorParams, MosParams, PairParams, ParamError,
+from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, MirrorParams, MosParams, PairParams, ParamError,
                           RingParams)
 
 
@@ -150,3 +150,29 @@ def test_chopper_device_and_ring():
         ChopperParams("pfet_01v8_lvt", w=4, l=0.35, fingers=4, ring=RingParams("ptap"))
     with pytest.raises(ParamError, match=r"device = 'nfet_nokit'"):
         ChopperParams("nfet_nokit", w=4, l=0.35, fingers=4)
+
+
+def test_cap_unit_size():
+    CapArrayParams(unit=1.0)
+    with pytest.raises(ParamError, match=r"unit = 0\.995 .*1 to 30 um"):
+        CapArrayParams(unit=0.995)
+    with pytest.raises(ParamError, match=r"unit = 30\.005"):
+        CapArrayParams(unit=30.005)
+
+
+def test_cap_groups():
+    CapArrayParams(groups=(2, 4, 8))
+    with pytest.raises(ParamError, match=r"at most one group with an odd count"):
+        CapArrayParams(groups=(1, 3, 4))
+    with pytest.raises(ParamError, match=r"groups = \(1, 0\)"):
+        CapArrayParams(groups=(1, 0))
+    with pytest.raises(ParamError, match=r"groups = \[1, 2\]"):
+        CapArrayParams(groups=[1, 2])
+
+
+def test_cap_plane_and_ring():
+    CapArrayParams(groups=(1, 2), plane=(True, False))
+    with pytest.raises(ParamError, match=r"plane = \(True,\) .*a tuple of 2 booleans"):
+        CapArrayParams(groups=(1, 2), plane=(True,))
+    with pytest.raises(ParamError, match=r"ring kind = 'ntap' .*ptap or double around capacitors"):
+        CapArrayParams(ring=RingParams("ntap"))

@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from kirlo.tech import LAYERS, DBU
 
-LEF_LAYERS = ["li1", "met1", "met2", "met3", "met4"]
+LEF_LAYERS = ["li1", "met1", "met2", "met3", "met4", "met5"]
 
 
 def _um(value):

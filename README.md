@@ -1,6 +1,6 @@
 # kirlo
 
-kirlo draws the matched analog structures of SKY130 sensor interfaces from typed Python parameters: differential pairs, mirrors, chopper switches and their guard rings, with unit-capacitor arrays to come. Each catalogued cell is generated into a SPICE netlist (through Hdl21), a GDS layout drawn with klayout.db from our own devices, never the kit's PCells, and a LEF abstract. The cells are built for the front end of a first-order incremental capacitance-to-digital converter at 1.2 V and 1 MHz, which is the block that the specification in `signoff/cdc_frontend.limits.toml` describes.
+kirlo draws the matched analog structures of SKY130 sensor interfaces from typed Python parameters: differential pairs, mirrors, chopper switches, unit-capacitor arrays and their guard rings. Each catalogued cell is generated into a SPICE netlist (through Hdl21), a GDS layout drawn with klayout.db from our own devices, never the kit's PCells, and a LEF abstract. The cells are built for the front end of a first-order incremental capacitance-to-digital converter at 1.2 V and 1 MHz, which is the block that the specification in `signoff/cdc_frontend.limits.toml` describes.
 
 ## Set-up
 
@@ -27,6 +27,7 @@ Every cell is built from two-finger units that share their drain (chopper switch
 | `chopper` | input and folding-node chopper | nfet_01v8_lvt | 2 / 0.35 each switch | 4 each | common centroid, two rows | p tap | 15.99 x 10.67 |
 | `chopper_nvt` | native chopper | nfet_03v3_nvt | 4 / 0.5 each switch | 4 each | common centroid, two rows | p tap | 17.49 x 12.67 |
 | `chopper_p` | PMOS load chopper (design review R12) | pfet_01v8_lvt | 4 / 0.35 each switch | 4 each | common centroid, two rows | n tap | 16.10 x 12.78 |
+| `cap_array` | five binary bits, 1 to 16 units | cap_mim_m3_1 | 6.92 x 6.92 capm, 99.97 fF a unit | 31 units, 32 dummies | point-symmetric 5 x 7 grid in a ring of dummies | p tap | 88.21 x 89.00 |
 | `guard_ring_p`, `guard_ring_n`, `guard_ring_double` | the ring primitive alone | | | | | p, n, p inside n | 4.93, 5.04, 7.14 square |
 
 Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner). The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
@@ -37,11 +38,16 @@ Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-
 | `mirror` | `iin` reference input (drain and gates), `out`, `s`, `b` |
 | `mirror_cascode` | `iin` (cascode drain and lower gates), `out`, `vcas` cascode gates, `s`, `b` |
 | choppers | `ip`, `in` inputs, `op`, `on` outputs, `ck` (straight), `ckb` (crossed), `b` |
+| `cap_array` | `top` common top plate (met4), `c0` to `c4` bottom plates by group (met3), `b` ring, plane, shield and dummies |
 | ring cells | `b` inner ring, `guard` outer ring of the double ring |
+
+## Capacitor array
+
+Each unit of `cap_array` is a cap_mim_m3_1 drawn by kirlo: a met3 bottom plate, the capm top plate and a via3 array up to a met4 square. The active units' met4 squares are joined into one mesh, the common top plate, under a grounded met5 shield, and a grounded met1 plane lies under every group whose `plane` flag is set (the C-2C section of the trim array will have none, design review R5). The units sit in a grid that is point-symmetric about its centre unit, so every group's centroid is the array's centre, and a ring of dummy units with both plates grounded surrounds them. Each bottom plate drops a met3 tab into the channel below its row, where a met2 track per group runs to that group's met3 bus. `make capreport` runs `signoff extract` on the array and writes each group's capacitance and the parasitics of the top net into `doc/cap_array.md`.
 
 ## Own checks
 
-`make centroid` reads each pair's GDS, finds every gate and its net, and requires both devices' centroids on the centre of the active gates (within half the grid), equal gate area, and dummies at every row end and, for common centroid, dummy rows above and below. `make ringcheck` reads every catalogued cell's GDS and proves that its tap ring is one closed loop on tap, implant, li1 and met1, contacted along its whole length, with every diffusion, gate, well and capacitor inside its hole. A planted fault in `tests/faults` leaves a ring segment out of the generator, and `signoff run` requires `make ringcheck` to fail on it.
+`make centroid` reads every matched cell's GDS: it extracts the MOS fingers with their gate, source and drain nets (or the MIM units with their bottom-plate nets), groups them, and requires each group's centroid on the centre of the active devices within half the grid. It also requires equal gate area where the groups are meant to be equal (pairs, chopper switches), the expected unit count of each capacitor group, dummies at every row end, dummy rows above and below a common-centroid MOS array, and a ring of dummy units around a capacitor array. `make ringcheck` reads every catalogued cell's GDS and proves that its tap ring is one closed loop on tap, implant, li1 and met1, contacted along its whole length, with every diffusion, gate, well and capacitor inside its hole. A planted fault in `tests/faults` leaves a ring segment out of the generator, and `signoff run` requires `make ringcheck` to fail on it.
 
 ## Layout of the repository
 
@@ -52,11 +58,11 @@ Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-
 | `kirlo/circuits/`, `kirlo/netlist.py` | netlist descriptions, and their SPICE through Hdl21 or plain |
 | `kirlo/patterns.py` | placement patterns: the order of units and fingers along each row |
 | `kirlo/layout/` | devices, taps and rings, the array router, and the pair, mirror, chopper and ring generators |
-| `kirlo/views/lef.py` | LEF abstracts |
+| `kirlo/views/` | LEF abstracts, and the capacitor array report |
 | `kirlo/checks/` | common-centroid check (`make centroid`) and guard-ring check (`make ringcheck`), both read from the GDS |
 | `kirlo/catalog.py` | the catalogued cells |
 | `spice/`, `lef/` | committed views, equal to the rebuilt ones (`make update` renews them) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `benches/review/` | short stand-in decks behind the design review's cases |
-| `doc/` | design review table |
+| `doc/` | design review table, capacitor array report |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted faults in `tests/faults` |
