@@ -4,7 +4,7 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv views gds spice lef update capreport test centroid ringcheck check clean
+.PHONY: all venv views gds spice lef update capreport sizing tables test centroid ringcheck check clean
 
 all: views
 
@@ -33,11 +33,19 @@ capreport: gds
 	signoff extract signoff/cdc_frontend.toml cap_array
 	$(PY) -m kirlo.views.capreport build/extracted/cap_array.spice build/doc/cap_array.md
 
+# design note from the sensor description and the gm/Id tables
+sizing: venv
+	$(PY) -m kirlo.design.sizing --doc build/doc/sizing.md > /dev/null
+
+# gm/Id tables of the kit devices at every corner (ngspice, all cores)
+tables: venv
+	$(PY) -m kirlo.design.gmid
+
 # copy the rebuilt small views and reports over the committed ones
-update: spice lef capreport
+update: spice lef capreport sizing
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
-	cp build/doc/cap_array.md doc/
+	cp build/doc/cap_array.md build/doc/sizing.md doc/
 
 test: views
 	$(PY) -m pytest

@@ -5,7 +5,7 @@ Two reviews of the plan have been written so far, and this table is how we keep 
 Each row gives the case that would fail, how much it matters, what changed in kirlo architecture because of it, and the bench or test that will show the fault if it ever comes back.
 Rows R1 to R10 come from "Design review of the plan", and rows R11 to R13 from a second review of the plan filed as issue 7.
 
-Steps 1 to 3 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads and the unit-capacitor array), so most covering benches belong to later parts.
+Steps 1 to 4 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads, the unit-capacitor array and the design study), so most covering benches belong to later parts.
 Each such row names the part and its step, and says where it is not written yet.
 
 Findings
@@ -24,7 +24,7 @@ Findings
      - A packet lands on one summing node. If nothing holds the summing-node common mode, only 0.54 to 0.70 of the packet reaches Cint (ideal OTA, 5.5 pF on ``sense``, 3 pF Cint). The rest stays on ``sense`` and is cleared at the next reset, and because that share depends on Cx and on pad capacitance the transfer bows by 3 to 4 LSB at 10 bits.
      - high
      - An ICMFB holds both summing nodes at vcmi during p2 through two matched capacitors, so it puts no DC current into them. The behavioural model carries the node capacitances and the ICMFB's finite gain. R11 shows that these capacitors must be switched.
-     - icmloop bench for loop gain and settling inside p2 (ota, step 5, not written yet). Behavioural sweep over plus and minus 0.25 pF with and without the ICMFB (behavioural modulator, step 4, not written yet). conv32 at both ends of the span (frontend, step 9, not written yet).
+     - The behavioural sweep over plus and minus 0.25 pF with and without the ICMFB (step 4): ``tests/test_modulator.py::test_transfer_without_icmfb`` fits a slope of 0.70 without it, and ``test_ideal_loop_within_half_lsb`` holds 0.5 LSB with it. ``tests/test_sizing.py::test_sized_loop_with_switched_icmfb`` runs the loop with the sized capacitors. icmloop bench for loop gain and settling inside p2 (ota, step 5, not written yet). conv32 at both ends of the span (frontend, step 9, not written yet).
    * - R2
      - An OTA bench closed in plain unity feedback sits its inputs at vcmo = 0.6 V. At ss and -40 C the pair's source would need 1.29 V, the tail gives only 2.8 to 6.9 uA, and the unity-gain frequency reads 2.5 MHz, a failure the integrator never has. At ff and 125 C the same bench would hide R3.
      - high
@@ -34,7 +34,7 @@ Findings
      - A simple PMOS pair with its drains on the second-stage gates keeps only 0.08 to 0.17 V across it at ff and 125 C (source 0.68 V, drain 0.51 V). Its gm/gds drops to 2 to 8 and the OTA reaches 45 to 51 dB. No single vcmi serves both ss, -40 C and ff, 125 C.
      - high
      - Folded-cascode first stage, whose folding nodes sit near 0.2 V at every corner.
-     - loopgain dc_gain_db at ff_hot, and the headroom bench requiring 50 mV of Vds - Vdsat on every saturated device at all seven corners (ota, step 5, not written yet).
+     - At the sizing level (step 4), ``tests/test_sizing.py::test_headroom_at_every_corner`` requires 50 mV of Vds - Vdsat on every saturated device of the folded cascode at all seven corners, and ``test_tail_headroom_against_one_device`` holds the tail's figure at ss and -40 C against an ngspice run. loopgain dc_gain_db at ff_hot, and the headroom bench (ota, step 5, not written yet).
    * - R4
      - With the C-2C inner nodes reset to vcmi, a falling step of the three C-2C bits pulls the middle node to -0.41 V. The reset switch that should be off then conducts and loses up to 16 fC (1.06 LSB) in 450 ns at ff and 125 C, on down-steps only.
      - high
@@ -44,12 +44,12 @@ Findings
      - A ground plane under the array adds about 12 fF of met3-to-met2 capacitance to each inner C-2C node. Every step from code 8k - 1 to 8k then carries 0.49 to 0.70 LSB of DNL at the capacitance corners.
      - high
      - No plane under the C-2C units or their inner routes. The bridge's bottom plate is on ``sense`` and the series capacitors' bottom plates face the LSB end. The sizing code allows at most 8 fF per inner node and sizes the termination from extraction.
-     - The cap_array generator takes a plane flag per group and cuts the met1 plane under a group without one, with its units and tracks (step 3, ``tests/test_layout.py::test_cap_array_plane_follows_groups``). trimsweep dnl_lsb on the extracted trim_array at ff_cold, ff_hot and ss_hot (step 7, not written yet). Ladder weights from the sizing code (step 4, not written yet) against an ngspice run of the extracted ladder (step 7, not written yet).
+     - The cap_array generator takes a plane flag per group and cuts the met1 plane under a group without one, with its units and tracks (step 3, ``tests/test_layout.py::test_cap_array_plane_follows_groups``). trimsweep dnl_lsb on the extracted trim_array at ff_cold, ff_hot and ss_hot (step 7, not written yet). Ladder weights from the sizing code (step 4, 0.27 LSB of DNL at 8 fF on each inner node; ``tests/test_modulator.py::test_ladder_parasitic_dnl`` gives 0.39 LSB at 12 fF, short of the review's 0.49) against an ngspice run of the extracted ladder (step 7, not written yet).
    * - R6
      - The plan first took gm/Id = 20 for the input pair. The kit gives 12.5 to 16.9 for pfet_01v8_lvt at L = 1 um, and at ss, 125 C with the cap-high Cc of 2.24 pF the crossing falls to 3.94 MHz, under the specification's limit of 4 MHz.
      - high
      - Sizing uses gm/Id tables measured per corner with ngspice. The crossing must reach 5 MHz at the worst corner, and the output pole must stay at least 1.5 times above it at ff and -40 C.
-     - loopgain ugf_mhz at ss_hot (ota, step 5, not written yet). The sizing table against a one-device ngspice run (gm/Id tables, step 4, not written yet).
+     - The gm/Id tables at all seven corners (step 4, ``python -m kirlo.design.gmid --check`` re-simulates one point of each in CI). Sizing puts the crossing at 5.01 MHz at ss_hot, and ``tests/test_sizing.py::test_crossing_against_one_device`` holds it against an ngspice run of the input device. loopgain ugf_mhz at ss_hot (ota, step 5, not written yet).
    * - R7
      - CI time did not close on two cores. The first count was about 211 ngspice starts at 6 s of model loading (21 CPU-minutes) and a 256-code alterparam sweep at 0.49 s a code, 113 CPU-minutes in all. signoff's decks include the model files directly and start in 0.3 s, which brings loading down to about one CPU-minute, but the per-code sweep cost is real.
      - high
@@ -73,8 +73,8 @@ Findings
    * - R11
      - The ICMFB capacitors (about 0.35 pF per side, what is left of the 6 pF summing-node total) are never reset, while every p1 resets ``sense`` and the reference top plates to vcmi. If the replica regulates above vcmi, each p2 takes (5.5 + 0.3) pF times that offset from the summing nodes and only the far plates can give it back. A high-gain ICMFB therefore walks its far plates to the rail and then drops part of the packet on alternate cycles. With a 3 mV replica offset the stand-in loses 16.3 to 16.6 fC per cycle (23 to 24 LSB at N = 1024) for a dC of 0.1 pF or more in either direction, with the sign of dC.
      - high
-     - Switch the ICMFB capacitors as well. Both plates are reset in p1 (the summing side to vcmi, the far plate to a mid level) and joined in p2, so the loop can deliver its charge afresh every cycle. They are sized for the full-span packet plus the offset, and the stand-in shows 0.35 pF is too small for that. This changes the plan and the ota cell (step 5, not built yet) and the behavioural model (step 4, not built yet).
-     - ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements (no process corner). Later the icmloop bench with a 3 mV replica offset in both signs, printing the far-plate range and the charge per cycle (ota, step 5, not written yet), and a replica offset and far-plate range in the behavioural model (step 4, not written yet).
+     - Switch the ICMFB capacitors as well. Both plates are reset in p1 (the summing side to vcmi, the far plate to a mid level) and joined in p2, so the loop can deliver its charge afresh every cycle. They are sized for the full-span packet plus the offset, and the stand-in shows 0.35 pF is too small for that. This changes the plan and the ota cell (step 5, not built yet) and the behavioural model, which now carries both forms (step 4, ``tests/test_modulator.py::test_planned_icmfb_caps_walk_with_replica_offset``). Sizing makes them 500 fF per side for the packet and a 3 mV offset.
+     - ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements (no process corner). Later the icmloop bench with a 3 mV replica offset in both signs, printing the far-plate range and the charge per cycle (ota, step 5, not written yet), and the replica offset and far-plate range in the behavioural model (step 4, ``test_planned_icmfb_caps_walk_with_replica_offset``: 22 to 24 LSB planned, 0.77 LSB switched).
    * - R12
      - Only the inputs and the folding nodes are chopped, so the PMOS load current sources (4/2 um at 4 uA) come after the output chopper and their mismatch becomes a fixed input offset of gm_load / gm1 times their threshold difference. That ratio is 0.39 at tt and 27 C. The kit's mismatch figure for pfet_01v8_lvt gives 5.4 mV sigma for a 4/2 pair, about 6.3 mV at the input at 3 sigma, against the specification's limit of 100 uV. In the converter this offset adds in even and odd cycles alike, 1.13 fC per cycle (1.6 LSB) for 0.39 mV.
      - medium

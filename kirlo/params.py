@@ -255,3 +255,63 @@ class CapArrayParams:
     def unit_farads(self):
         """Nominal unit capacitance from the kit's MIM model, 2 fF/um2 over (w + 0.15)(l + 0.15)."""
         return 2e-15 * (self.unit + 0.15) ** 2
+
+
+# sensor description
+TRIM_RANGE = 1.5        # trim array range over the nominal capacitance
+GAP_NS = 50.0           # non-overlap on each side of p2
+LEAST_PHASE_NS = 100.0
+SENSOR_KEYS = {"nominal_pf", "span_pf", "clock_mhz", "cycles", "parasitic_pf"}
+
+
+@dataclass(frozen=True)
+class SensorParams:
+    nominal_pf: float
+    span_pf: float
+    clock_mhz: float
+    cycles: int
+    parasitic_pf: float = 0.0
+
+    def __post_init__(self):
+        for name in ("nominal_pf", "span_pf", "clock_mhz", "parasitic_pf"):
+            value = getattr(self, name)
+            _require(isinstance(value, (int, float)) and not isinstance(value, bool), name, value, "a number")
+        _require(0.1 <= self.nominal_pf <= 50, "nominal_pf", self.nominal_pf, "0.1 to 50 pF")
+        limit = (TRIM_RANGE - 1) * self.nominal_pf * 2
+        _require(0 < self.span_pf <= limit + 1e-12, "span_pf", self.span_pf,
+                 f"above 0 and up to {limit:g} pF, so that nominal_pf plus half the span stays inside the trim "
+                 f"range of {TRIM_RANGE:g} x nominal_pf")
+        fastest = 1e3 / (2 * LEAST_PHASE_NS + 2 * GAP_NS)
+        _require(0 < self.clock_mhz <= fastest, "clock_mhz", self.clock_mhz,
+                 f"above 0 and up to {fastest:.3g} MHz, which leaves {LEAST_PHASE_NS:g} ns for p1 and p2 "
+                 f"beside the {GAP_NS:g} ns gaps")
+        _require(isinstance(self.cycles, int) and not isinstance(self.cycles, bool) and self.cycles >= 2,
+                 "cycles", self.cycles, "an integer of 2 or more")
+        _require(0 <= self.parasitic_pf <= 50, "parasitic_pf", self.parasitic_pf, "0 to 50 pF")
+
+    @property
+    def phase_ns(self):
+        """Length of p1 and of p2."""
+        return (1e3 / self.clock_mhz - 2 * GAP_NS) / 2
+
+
+def load_sensor(path):
+    """Read a sensor description from a TOML file."""
+    import tomllib
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"no sensor description at {path}")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParamError(f"cannot read {path}: {error}") from None
+    unknown = sorted(set(data) - SENSOR_KEYS)
+    missing = sorted(SENSOR_KEYS - {"parasitic_pf"} - set(data))
+    if unknown or missing:
+        parts = ([f"unknown keys {', '.join(unknown)}"] if unknown else []) + \
+                ([f"missing keys {', '.join(missing)}"] if missing else [])
+        raise ParamError(f"{path}: " + "; ".join(parts))
+    return SensorParams(**data)

@@ -1,0 +1,114 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from kirlo.design.modulator import (ModulatorParams, convert, error_lsb, ladder_weights, trim_capacitance, trim_dnl,
+                                    worst_error)
+from kirlo.params import ParamError
+
+IDEAL = ModulatorParams(ota_gain=math.inf, icmfb_loop_gain=math.inf, icmfb_switched=True, replica_offset=0.0,
+                        comparator_offset=0.0, ladder_parasitic_ff=0.0)
+SPAN = np.linspace(-0.25, 0.25, 201)
+
+
+def test_defaults_follow_sensor():
+    assert IDEAL.fullscale_pf == pytest.approx(0.3)
+    assert IDEAL.lsb_pf == pytest.approx(0.6 / 1024)
+    assert trim_capacitance(IDEAL) == pytest.approx(2.0)
+
+
+def test_ideal_loop_within_half_lsb():
+    # mid-rise count, so dC = 0 sits exactly half an LSB off
+    assert worst_error(IDEAL, 401) <= 0.5 + 1e-9
+
+
+def test_transfer_without_icmfb():
+    # R1: the packet left on sense is cleared at each p1
+    ideal = convert(IDEAL, SPAN).estimate_pf
+    floating = convert(replace(IDEAL, icmfb_loop_gain=0.0), SPAN).estimate_pf
+    assert np.polyfit(SPAN, ideal, 1)[0] == pytest.approx(1.0, abs=2e-3)
+    slope, intercept = np.polyfit(SPAN, floating, 1)
+    assert 0.5 < slope < 0.75
+    bow = floating - (slope * SPAN + intercept)
+    assert np.ptp(bow) / IDEAL.lsb_pf > 2
+
+
+def test_count_by_hand():
+    # fC: packet 1.2 V x 70 fF = 84, reference 2 x 1.2 V x 150 fF = 360
+    params = replace(IDEAL, cycles=8)
+    state, ones = 0, 0
+    for _ in range(params.cycles):
+        decision = 1 if state >= 0 else -1
+        ones += decision == 1
+        state += 84 - decision * 360
+    ones += state >= 0
+
+    # states 0, -276, 168, -108, 336, 60, -216, 228, -48
+    assert (ones, state) == (5, -48)
+    result = convert(params, 0.07)
+    assert result.ones[0] == ones
+    assert result.charge_fc[0] == pytest.approx(state, abs=1e-9)
+    assert result.estimate_pf[0] == pytest.approx(0.3 * (2 * 5 - 9) / 8)
+
+
+def test_planned_icmfb_caps_walk_with_replica_offset():
+    # R11 faults the planned form, whose far plates are never reset
+    ends = np.array([-0.25, -0.1, 0.1, 0.25])
+    planned = replace(IDEAL, icmfb_loop_gain=560.0, icmfb_switched=False, replica_offset=3e-3)
+    result = convert(planned, ends)
+    error = (result.estimate_pf - ends) / IDEAL.lsb_pf
+    assert np.all(np.abs(error) > 20)
+    assert np.all(np.sign(error) == -np.sign(ends))
+    assert result.far_high.max() == pytest.approx(1.2)
+
+    switched = replace(planned, icmfb_switched=True)
+    assert worst_error(switched, 201) <= 1.0
+    assert convert(switched, ends).far_high.max() < 1.2
+
+
+def test_finite_ota_gain():
+    assert worst_error(replace(IDEAL, ota_gain=1e3), 201) <= 1.0
+
+
+def test_comparator_offset_moves_count_by_one_at_most():
+    clean = convert(IDEAL, SPAN).ones
+    shifted = convert(replace(IDEAL, comparator_offset=10e-3), SPAN).ones
+    assert np.max(np.abs(shifted - clean)) <= 1
+
+
+def test_ladder_parasitic_dnl():
+    # R5: every step from 8k - 1 to 8k grows, the others barely move
+    assert ladder_weights(0.1) == pytest.approx((0.0125, 0.025, 0.05))
+    assert np.max(np.abs(trim_dnl(IDEAL))) < 1e-9
+
+    dnl = trim_dnl(replace(IDEAL, ladder_parasitic_ff=12.0))
+    octave = np.arange(7, dnl.size, 8)
+    assert np.all(dnl[octave] > 0.35)
+    assert np.max(np.abs(np.delete(dnl, octave))) < 0.15
+    assert np.max(trim_dnl(replace(IDEAL, ladder_parasitic_ff=8.0))) < 0.5
+
+
+@pytest.mark.parametrize("field, value", [
+    ("cint_pf", -3.0), ("cref_pf", 0.0), ("sense_pf", 2.1), ("icmfb_pf", -0.35), ("nominal_pf", float("nan")),
+    ("span_pf", 0.8), ("cycles", 1), ("cycles", 1024.0), ("trim", 256), ("trim", -1), ("trim", 160.5),
+    ("trim", True), ("ota_gain", 0.0), ("icmfb_loop_gain", -1.0), ("ladder_parasitic_ff", -1.0),
+    ("vcmi", 1.5), ("replica_offset", math.inf), ("icmfb_switched", 1),
+])
+def test_garbled_params(field, value):
+    with pytest.raises(ParamError):
+        ModulatorParams(**{field: value})
+
+
+def test_garbled_calls():
+    with pytest.raises(ParamError):
+        trim_capacitance(IDEAL, 300)
+    with pytest.raises(ParamError):
+        convert(IDEAL, -2.5)
+    with pytest.raises(ParamError):
+        error_lsb(IDEAL, float("nan"))
+    with pytest.raises(ParamError):
+        worst_error(IDEAL, 1)
+    with pytest.raises(ParamError):
+        ladder_weights(-0.1)

@@ -1,0 +1,153 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from kirlo import kit
+from kirlo.design import sizing as sz
+from kirlo.params import load_sensor
+
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sz.size()
+
+
+
+
+def device_point(tmp_path, kind, corner, width, length, current):
+    """|Vgs|, gm and |Vdsat| of one device at a drain current, by a DC sweep of Vgs at |Vds| = 0.3 V.
+
+    The device is drawn in fingers near 5 um, the finger width of the gm/Id tables.
+    """
+    fingers = max(1, round(width / 5))
+    model = f"sky130_fd_pr__{kind}"
+    inner = f"@m.xm.m{model}"
+    if kind.startswith("n"):
+        bias = "vs s 0 0\nvg g s 0\nvd d 0 0.3\n"
+    else:
+        bias = "vs s 0 1.2\nvg s g 0\nvd d 0 0.9\n"
+    deck = f"""* one {kind}
+{kit.header(kit.corner(corner))}
+{bias}xm d g s s {model} w={width:g} l={length:g} nf={fingers}
+.control
+set num_threads=1
+save {inner}[gm] {inner}[id] {inner}[vdsat] v(g) v(s)
+dc vg 0 1.2 0.001
+let current = abs({inner}[id])
+let transconductance = abs({inner}[gm])
+let saturation = abs({inner}[vdsat])
+let drive = abs(v(g) - v(s))
+meas dc vgs find drive when current={current}
+meas dc gm find transconductance when current={current}
+meas dc vdsat find saturation when current={current}
+.endc
+.end
+"""
+    found = kit.measures(kit.run(deck, tmp_path / f"{kind}_{corner}_{width}"), ["vgs", "gm", "vdsat"])
+    return found
+
+
+def test_current_budget(design):
+    total = sum(current for _, current in design.budget)
+    assert total == pytest.approx(sz.BIAS + sz.TAIL + 2 * sz.FOLD + 2 * design.second + sz.CMFB + sz.ICMFB
+                                  + sz.COMPARATOR)
+    assert total < 60e-6
+
+
+def test_charge_path_by_hand(design):
+    # Cref: 0.25 pF x 1.2 V / (2 x 1.2 V x 0.85) = 147 fF, up to the 12.5 fF step
+    assert design.cref == pytest.approx(150e-15)
+    assert design.unit == pytest.approx(100e-15)
+    assert design.full_scale == pytest.approx(0.3e-12)
+    assert design.lsb == pytest.approx(0.6e-12 / 1024)
+    # step: (1.2 V x (0.25 pF + 6.25 fF) + 2 x 1.2 V x 150 fF) / 3 pF / 2
+    assert design.cint == pytest.approx(3e-12)
+    assert design.step == pytest.approx((1.2 * 0.25625e-12 + 0.36e-12) / 3e-12 / 2)
+    assert design.feedback == pytest.approx(3 / (3 + 5.5 + 0.15 + 0.5))
+
+
+def test_noise_by_hand(design):
+    # sqrt(2 k T C N) / (Vexc N) at 27 C with C = 5.5 + 0.3 + 0.5 pF
+    charge = math.sqrt(2 * 1.380649e-23 * 300.15 * 6.3e-12 * 1024)
+    assert design.noise["tt"] == pytest.approx(charge / (1.2 * 1024), rel=1e-3)
+    assert design.noise["tt"] < design.lsb / 10
+
+
+def test_settling_by_hand(design):
+    tau = 1 / (2 * math.pi * design.feedback * design.ugf["ss_hot"])
+    assert design.settling["ss_hot"]["tau"] == pytest.approx(tau)
+    assert design.settling["ss_hot"]["residue"] == pytest.approx(math.exp(-450e-9 / tau))
+
+
+def test_crossing_against_one_device(design, tmp_path):
+    """R6: the slowest crossing from an ngspice run of the input device, not from the table."""
+    pair = design.devices["pair"]
+    found = device_point(tmp_path, pair.kind, "ss_hot", pair.width, pair.length, pair.current)
+    crossing = found["gm"] / (2 * math.pi * design.cc * sz.CAP_FACTOR["high"])
+    assert design.ugf["ss_hot"] == pytest.approx(crossing, rel=0.02)
+    assert min(design.ugf.values()) >= sz.UGF_TARGET * 0.999
+
+
+def test_output_pole_against_one_device(design, tmp_path):
+    second = design.devices["second"]
+    found = device_point(tmp_path, second.kind, "ff_cold", second.width, second.length, second.current)
+    ratio = found["gm"] / (2 * math.pi * sz.LOAD) / design.ugf["ff_cold"]
+    assert design.pole_ratio["ff_cold"] == pytest.approx(ratio, rel=0.03)
+    assert min(design.pole_ratio.values()) >= sz.POLE_RATIO * 0.999
+
+
+def test_tail_headroom_against_one_device(design, tmp_path):
+    """R2, R3: the tail at ss and -40 C, where the input pair's Vsg is largest."""
+    pair, tail = design.devices["pair"], design.devices["tail"]
+    found_pair = device_point(tmp_path, pair.kind, "ss_cold", pair.width, pair.length, pair.current)
+    found_tail = device_point(tmp_path, tail.kind, "ss_cold", tail.width, tail.length, tail.current)
+    expected = 1.2 - 0.25 - found_pair["vgs"] - found_tail["vdsat"]
+    rows = dict(design.headroom["ss_cold"])
+    # the tables hold one 5 um finger; the drawn devices have several, about 10 mV apart in Vgs
+    assert rows["tail"] == pytest.approx(expected, abs=0.02)
+
+
+def test_headroom_at_every_corner(design):
+    """R3: the folded cascode keeps every saturated device 50 mV or more above Vdsat."""
+    for corner, rows in design.headroom.items():
+        device, value = sz.least(rows)
+        assert value >= sz.LEAST_HEADROOM, (corner, device, value)
+
+
+def test_pair_headroom_sign(design):
+    # a lower vcmi would raise the pair's Vsd and lower the tail's: the signs must follow
+    pair_rows = dict(design.headroom["ff_hot"])
+    assert pair_rows["pair"] > 0 and pair_rows["tail"] > 0
+
+
+def test_note_is_current(design):
+    committed = ROOT / "doc" / "sizing.md"
+    fresh = sz.report(design)
+    def undated(text):
+        return re.sub(r"run on \d{4}-\d{2}-\d{2}", "run on DATE", text)
+    assert undated(committed.read_text()) == undated(fresh)
+
+
+def test_no_budget_misses_for_the_default_sensor(design):
+    assert sz.misses_of(design) == []
+
+
+def test_a_fast_clock_breaks_settling():
+    sensor = load_sensor(ROOT / "sensors" / "default.toml")
+    fast = type(sensor)(sensor.nominal_pf, sensor.span_pf, 3.0, sensor.cycles, sensor.parasitic_pf)
+    design = sz.size(fast)
+    assert design.settling["ss_hot"]["residue"] > 0.2
+
+
+def test_sized_loop_with_switched_icmfb(design):
+    """R1 and R11 at the sizing level: the sized ICMFB capacitors, switched, absorb a 3 mV replica offset."""
+    from kirlo.design.modulator import worst_error
+
+    ideal = sz.modulator_params(design)
+    assert worst_error(ideal, points=101) <= 0.5 + 1e-6
+    offset = sz.modulator_params(design, icmfb_loop_gain=560.0, icmfb_switched=True, replica_offset=3e-3)
+    assert worst_error(offset, points=101) <= 1.0

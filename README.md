@@ -45,6 +45,18 @@ Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-
 
 Each unit of `cap_array` is a cap_mim_m3_1 drawn by kirlo: a met3 bottom plate, the capm top plate and a via3 array up to a met4 square. The active units' met4 squares are joined into one mesh, the common top plate, under a grounded met5 shield, and a grounded met1 plane lies under every group whose `plane` flag is set (the C-2C section of the trim array will have none, design review R5). The units sit in a grid that is point-symmetric about its centre unit, so every group's centroid is the array's centre, and a ring of dummy units with both plates grounded surrounds them. Each bottom plate drops a met3 tab into the channel below its row, where a met2 track per group runs to that group's met3 bus. `make capreport` runs `signoff extract` on the array and writes each group's capacitance and the parasitics of the top net into `doc/cap_array.md`.
 
+## Design study
+
+The block's sizing is code that can be rerun for another sensor. `sensors/default.toml` describes the default sensor (2.0 pF nominal, 0.5 pF span, 1 MHz, N = 1024, 1.5 pF on the sense pin), and `python -m kirlo.design.sizing --sensor FILE` derives Cref, the trim unit and C-2C section, Cint, the ICMFB capacitors and the OTA's devices and Cc from it. It prints the current budget, the headroom of every saturated device at the seven corners, the crossing at the slowest corner, the output pole against the crossing, the integrator step, the settling in p2 and the kT/C noise against the LSB. `make sizing` writes the same note, and `doc/sizing.md` is the committed copy for the default sensor.
+
+| module | content |
+|---|---|
+| `kirlo/design/resolution.py` | resolution of an incremental loop of any order (10 bits first order, 19 bits second order at N = 1024), checked against brute-force simulations of ideal loops |
+| `kirlo/design/gmid.py` | gm/Id, current density, gds and Vdsat of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the seven corners, swept with ngspice into `kirlo/design/tables` (`make tables`); CI re-simulates one point of each table |
+| `kirlo/design/sizing.py` | the hand sizing and the design note |
+| `kirlo/design/modulator.py` | the behavioural first-order incremental loop in the charge domain: sense and summing-node capacitances, the swap, the ICMFB with finite gain and its capacitors planned or switched, finite OTA gain, the C-2C weights and the comparator offset |
+| `kirlo/kit.py` | the kit's model files of each corner, included directly for fast ngspice starts |
+
 ## Own checks
 
 `make centroid` reads every matched cell's GDS: it extracts the MOS fingers with their gate, source and drain nets (or the MIM units with their bottom-plate nets), groups them, and requires each group's centroid on the centre of the active devices within half the grid. It also requires equal gate area where the groups are meant to be equal (pairs, chopper switches), the expected unit count of each capacitor group, dummies at every row end, dummy rows above and below a common-centroid MOS array, and a ring of dummy units around a capacitor array. `make ringcheck` reads every catalogued cell's GDS and proves that its tap ring is one closed loop on tap, implant, li1 and met1, contacted along its whole length, with every diffusion, gate, well and capacitor inside its hole. A planted fault in `tests/faults` leaves a ring segment out of the generator, and `signoff run` requires `make ringcheck` to fail on it.
@@ -61,8 +73,9 @@ Each unit of `cap_array` is a cap_mim_m3_1 drawn by kirlo: a met3 bottom plate, 
 | `kirlo/views/` | LEF abstracts, and the capacitor array report |
 | `kirlo/checks/` | common-centroid check (`make centroid`) and guard-ring check (`make ringcheck`), both read from the GDS |
 | `kirlo/catalog.py` | the catalogued cells |
+| `kirlo/design/`, `sensors/` | the design study and the sensor descriptions |
 | `spice/`, `lef/` | committed views, equal to the rebuilt ones (`make update` renews them) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `benches/review/` | short stand-in decks behind the design review's cases |
-| `doc/` | design review table, capacitor array report |
+| `doc/` | design review table, capacitor array report, sizing note |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted faults in `tests/faults` |
