@@ -225,3 +225,17 @@ def test_missing_cell_fails(tmp_path):
     with pytest.raises(ReadError):
         check(tmp_path / "ring.gds", "ring")
     assert main([str(tmp_path), "ring"]) == 2
+
+
+def test_reported_size_and_contacts_by_hand(built):
+    """guard_ring_p: a 4 um square inside a 0.34 um tap, contacts at a 0.5 um pitch on the centre line.
+
+    Outer size 4 + 2 x 0.34 = 4.68 um. The centre line is 4.34 um a side; the bottom and top rows take
+    floor((4.34 + 0.17 - 0.17) / 0.5) + 1 = 9 cuts each, and each side between them, from 0.36 um past
+    the corner rows, floor((4.34 - 0.72 + 0.17 - 0.17) / 0.5) + 1 = 8, so 2 x 9 + 2 x 8 = 34 of each kind.
+    """
+    result = check(built / "guard_ring_p.gds", "guard_ring_p")
+    assert result.passed, result.failures
+    loop = result.loops[0]
+    assert (loop.kind, round(loop.width, 3), round(loop.height, 3)) == ("p", 4.68, 4.68)
+    assert (loop.licon, loop.mcon) == (34, 34)
