@@ -133,7 +133,7 @@ def write_spice(circuit, path=None):
     return text, route
 
 
-_PARAM = re.compile(r"(\w+)\s*=\s*'?([^'\s]+)'?")
+PARAMETER = re.compile(r"(\w+)\s*=\s*'?([^'\s]+)'?")
 
 
 def read_devices(text):
@@ -171,7 +171,7 @@ def read_devices(text):
             count = 2 if "cap_mim" in model else 4
             if len(fields) != count + 2:
                 raise ValueError(f"cannot read device line: {line!r}")
-            params = dict(_PARAM.findall(tail))
+            params = dict(PARAMETER.findall(tail))
             try:
                 w, l, nf = float(params["w"]), float(params["l"]), int(float(params.get("nf", 1)))
             except (KeyError, ValueError) as error:

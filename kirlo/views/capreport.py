@@ -5,7 +5,7 @@ import datetime
 import sys
 from pathlib import Path
 
-from kirlo.netlist import _PARAM
+from kirlo.netlist import PARAMETER
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # kit MIM model at cap_nom: 2 fF/um2 over (w + 0.15)(l + 0.15) um2
@@ -42,7 +42,7 @@ def read_extracted(text):
         elif word == ".ends" and inside:
             inside, closed = False, True
         elif inside and word.startswith("x") and len(fields) >= 4 and fields[3].lower() == MIM_MODEL:
-            params = dict(_PARAM.findall(" ".join(fields[4:])))
+            params = dict(PARAMETER.findall(" ".join(fields[4:])))
             try:
                 mims.append((fields[1], fields[2], float(params["w"]), float(params["l"])))
             except (KeyError, ValueError):
