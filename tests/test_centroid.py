@@ -18,12 +18,8 @@ LETTERS = {"ga": "A", "gb": "B"}
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gds")
-    for name in catalog.CELLS:
-        canvas, _ = catalog.layout(name)
-        canvas.write(path / f"{name}.gds")
-    return path
+def folder(catalog_gds):
+    return catalog_gds
 
 
 @pytest.fixture(scope="module")
@@ -280,7 +276,7 @@ def test_catalog_without_files_fails(tmp_path, capsys):
 
 
 def test_garbled_file_fails(capsys):
-    garbled = CASES / "centroid_garbled.gds"
+    garbled = CASES / "garbled.gds"
     with pytest.raises(ReadError):
         check(garbled, "pair_id")
     with pytest.raises(ReadError):

@@ -20,12 +20,8 @@ WIDTH = 0.34
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    for name in catalog.CELLS:
-        canvas, _ = catalog.layout(name)
-        canvas.write(folder / f"{name}.gds")
-    return folder
+def built(catalog_gds):
+    return catalog_gds
 
 
 def ring(name="ring", kind="p"):
@@ -215,9 +211,9 @@ def test_missing_gds_fails(tmp_path, capsys):
 
 def test_garbled_gds_fails(capsys):
     with pytest.raises(ReadError):
-        check(CASES / "ring_garbled.gds", "ring_garbled")
-    assert main([str(CASES), "ring_garbled"]) == 2
-    assert capsys.readouterr().out.startswith("ring_garbled: ring FAIL: cannot read")
+        check(CASES / "garbled.gds", "garbled")
+    assert main([str(CASES), "garbled"]) == 2
+    assert capsys.readouterr().out.startswith("garbled: ring FAIL: cannot read")
 
 
 def test_missing_cell_fails(tmp_path):

@@ -65,7 +65,7 @@ VDSAT = 0.15                     # largest Vdsat of a current source or cascode 
 PAIR_GM_ID = 15.0                # input pair at tt
 
 # devices: name, kit device, length
-DEVICES = [
+OTA_DEVICES = [
     ("tail", "pfet_01v8_lvt", 1.0),
     ("pair", "pfet_01v8_lvt", 1.0),
     ("sink", "nfet_01v8_lvt", 2.0),
@@ -202,7 +202,7 @@ def modulator_params(sizing, **changes):
 
 
 def size_devices(sizing):
-    devices = {name: Device(name, kind, length, 0.0) for name, kind, length in DEVICES}
+    devices = {name: Device(name, kind, length, 0.0) for name, kind, length in OTA_DEVICES}
     devices["tail"].current = TAIL
     devices["pair"].current = TAIL / 2
     devices["sink"].current = TAIL / 2 + FOLD
