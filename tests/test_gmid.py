@@ -64,7 +64,8 @@ def test_entry_off_by_two_percent_fails(tmp_path):
 
 @pytest.mark.parametrize("quantity", ["id_w", "gm_id", "gds_id", "gm_gds", "vdsat", "vth"])
 def test_tolerance_edges(tmp_path, quantity):
-    for name, factor, count in (("inside", 1.009, 0), ("past", 1.011, 1)):
+    for name, factor, count in (("inside", 1.009, 0), ("past", 1.011, 1), ("low_inside", 0.991, 0),
+                                ("low_past", 0.989, 1)):
         folder = tmp_path / name
         folder.mkdir()
         altered(folder, NMOS, quantity, factor)

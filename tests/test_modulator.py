@@ -112,3 +112,43 @@ def test_garbled_calls():
         worst_error(IDEAL, 1)
     with pytest.raises(ParamError):
         ladder_weights(-0.1)
+
+
+@pytest.mark.parametrize("offset, ones, state", [(0.0, 5, -48), (0.08, 6, -48), (-0.08, 5, 672)])
+def test_comparator_offset_by_hand(offset, ones, state):
+    # the N = 8 count of test_count_by_hand with 0.08 V x 3 pF = 240 fC added before each decision:
+    # +240 fC turns the decision on -108 fC to a one, -240 fC turns the decisions on 168 and 228 fC to zeros
+    params = replace(IDEAL, cycles=8, comparator_offset=offset)
+    hand, count = 0, 0
+    for _ in range(params.cycles):
+        decision = 1 if hand + offset * 3000 >= 0 else -1
+        count += decision == 1
+        hand += 84 - decision * 360
+    count += hand + offset * 3000 >= 0
+    assert (count, hand) == (ones, state)
+
+    result = convert(params, 0.07)
+    assert result.ones[0] == ones
+    assert result.charge_fc[0] == pytest.approx(state, abs=1e-9)
+
+
+def test_finite_ota_gain_by_hand():
+    # Two cycles at A0 = 10 and dC = 0.2 pF, ICMFB ideal. Each summing node sits at +-vo / (2 A0) from vcmi, so
+    # the differential charge balance divides by cint + (total+ + total-) / (2 A0), and the p1 reset of sense, Cref
+    # and Cicm throws away what they held; Cint keeps cint vo (1 + 1 / A0).
+    gain, dc = 10.0, 0.2
+    params = replace(IDEAL, cycles=2, ota_gain=gain)
+    half = 0.5 / gain
+    packet, reference = 1.2 * dc, 1.2 * 0.15
+    rest = 3.0 + 0.35 + 0.15
+    sense = 5.5 + dc
+
+    first = (packet - 2 * reference) / (3.0 + (rest + sense + rest) * half)
+    decision = 1 if first >= 0 else -1
+    second = (3.0 * first * (1 + 2 * half) + packet - 2 * decision * reference) / (3.0 + (rest + rest + sense) * half)
+    # -0.0330 V and 0.1351 V, against -0.040 V and 0.160 V with infinite gain
+    assert first == pytest.approx(-0.0330, abs=1e-4) and second == pytest.approx(0.1351, abs=1e-4)
+
+    result = convert(params, dc)
+    assert result.charge_fc[0] == pytest.approx(3.0 * second * 1e3, rel=1e-9)
+    assert result.ones[0] == 1 + (first >= 0) + (second >= 0)

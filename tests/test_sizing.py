@@ -151,3 +151,98 @@ def test_sized_loop_with_switched_icmfb(design):
     assert worst_error(ideal, points=101) <= 0.5 + 1e-6
     offset = sz.modulator_params(design, icmfb_loop_gain=560.0, icmfb_switched=True, replica_offset=3e-3)
     assert worst_error(offset, points=101) <= 1.0
+
+
+def test_nulling_resistor_against_one_device(design, tmp_path):
+    """The zero sits on the output pole: Rz = (1 + CL / Cc) / gm2, here (1 + 2 pF / 1.6 pF) / 140 uS = 16.1 kOhm."""
+    second = design.devices["second"]
+    found = device_point(tmp_path, second.kind, "tt", second.width, second.length, second.current)
+    assert design.nulling == pytest.approx((1 + 2e-12 / design.cc) / found["gm"], rel=0.03)
+
+
+def test_slope_over_slew_rate_by_hand(design):
+    # ss_hot: the tail's 8 uA into Cc at the cap-high corner, 8 uA / (1.6 pF x 2.23 / 2) = 4.48 V/us, is slower than
+    # the second stage's 10 uA into 2 pF = 5 V/us; the step's initial slope is step / tau
+    tail_rate = 8e-6 / (1.6e-12 * 2.23 / 2)
+    assert tail_rate < 10e-6 / 2e-12
+    st = design.settling["ss_hot"]
+    assert st["slope"] == pytest.approx(design.step / st["tau"] / tail_rate, rel=1e-3)
+    assert st["slope"] == pytest.approx(0.256, abs=0.005)
+
+
+@pytest.mark.parametrize("rows", [[("pair", 0.097), ("tail", 0.607)], [("tail", 0.607), ("pair", 0.097)]])
+def test_least_in_both_orders(rows):
+    assert sz.least(rows) == ("pair", 0.097)
+
+
+def test_pair_headroom_against_one_device(design, tmp_path):
+    """The least headroom of the note, the pair at ff_hot: source at vcmi + Vsg, drain at the folding node."""
+    pair, sink = design.devices["pair"], design.devices["sink"]
+    found_pair = device_point(tmp_path, pair.kind, "ff_hot", pair.width, pair.length, pair.current)
+    found_sink = device_point(tmp_path, sink.kind, "ff_hot", sink.width, sink.length, sink.current)
+    source = 0.25 + found_pair["vgs"]
+    fold = found_sink["vdsat"] + sz.BIAS_MARGIN
+    rows = dict(design.headroom["ff_hot"])
+    # The tables hold one 5 um finger. The pair's eight fingers sit 20 mV higher in Vsg at ff_hot, so the
+    # simulated headroom is 118 mV against the note's 97 mV; a sign error on Vdsat moves it by 200 mV.
+    assert rows["pair"] == pytest.approx(source - fold - found_pair["vdsat"], abs=0.03)
+
+
+def edited(design, **changes):
+    import copy
+    changed = copy.deepcopy(design)
+    for name, value in changes.items():
+        setattr(changed, name, value)
+    return changed
+
+
+def budget_at(design, total):
+    rows = list(design.budget)
+    rows[0] = (rows[0][0], rows[0][1] + total - sum(current for _, current in rows))
+    return rows
+
+
+def every_corner(values, corner, value):
+    return {**values, corner: value}
+
+
+@pytest.mark.parametrize("name, inside, past, text", [
+    ("current", 59.99e-6, 60.01e-6, "current budget"),
+    ("crossing", 1.0, 0.998, "crossing"),
+    ("pole", 1.0, 0.998, "output pole"),
+    ("headroom", 0.0501, 0.0499, "headroom"),
+    ("dnl", 0.499, 0.501, "trim DNL"),
+    ("slope", 0.99, 1.0, "slews"),
+])
+def test_budgets_just_past_their_limits(design, name, inside, past, text):
+    def apply(value):
+        if name == "current":
+            return edited(design, budget=budget_at(design, value))
+        if name == "crossing":
+            return edited(design, ugf=every_corner(design.ugf, "ss_hot", sz.UGF_TARGET * value))
+        if name == "pole":
+            return edited(design, pole_ratio=every_corner(design.pole_ratio, "ff_cold", sz.POLE_RATIO * value))
+        if name == "headroom":
+            rows = [(device, value if device == "pair" else headroom) for device, headroom in design.headroom["ff_hot"]]
+            return edited(design, headroom=every_corner(design.headroom, "ff_hot", rows))
+        if name == "dnl":
+            return edited(design, trim_dnl=value)
+        settling = {**design.settling["ss_hot"], "slope": value}
+        return edited(design, settling=every_corner(design.settling, "ss_hot", settling))
+
+    assert sz.misses_of(apply(inside)) == []
+    found = sz.misses_of(apply(past))
+    assert len(found) == 1 and text in found[0], found
+
+
+@pytest.mark.parametrize("sensor, text", [("tests/cases/no_such_sensor.toml", "no sensor description"),
+                                          ("tests/cases/sensor_garbled.toml", "cannot read")])
+def test_command_line_refuses_a_bad_sensor(sensor, text, capsys):
+    assert sz.main(["--sensor", str(ROOT / sensor)]) == 1
+    assert text in capsys.readouterr().err
+
+    import subprocess
+    import sys
+    result = subprocess.run([sys.executable, "-m", "kirlo.design.sizing", "--sensor", sensor], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and text in result.stderr and result.stdout == ""
