@@ -11,6 +11,7 @@ from kirlo.views.capreport import mim_farads, read_extracted, summary
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "cap_array.spice"
+REPORT = ROOT / "doc" / "cap_array.md"
 COMBINED = "$PDK_ROOT/sky130A/libs.tech/combined/continuous"
 
 
@@ -82,6 +83,58 @@ print c0 c4 ctop
         assert values[net] == pytest.approx(total, rel=0.005)
     everything = sum(g["mim"] for g in groups.values()) + sum(top_parasitic.values())
     assert values["ctop"] == pytest.approx(everything, rel=0.005)
+
+
+def reported(net):
+    """One group's row of the committed report, by column heading."""
+    lines = REPORT.read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith("| bottom net |"))
+    headings = [cell.strip() for cell in lines[start].strip("|").split("|")]
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0] == net:
+            return dict(zip(headings, cells))
+    raise AssertionError(f"no row for {net} in {REPORT}")
+
+
+def test_ratio_error_from_the_netlist():
+    # Every unit is extracted at the same w and l, so the MIM parts cancel and the ratio error of c4 is its
+    # wiring to top less 16 times that of c0, the one-unit group: 73.80 - 16 x 4.744 = -2.097 fF.
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make capreport"
+    text = EXTRACTED.read_text()
+    units = re.findall(r"^X\S+ top (c\d) sky130_fd_pr__cap_mim_m3_1 l=(\S+) w=(\S+)$", text, re.M)
+    assert {(l, w) for _, l, w in units} == {("6.92", "6.92")}
+    assert [net for net, _, _ in units].count("c0") == 1
+    assert [net for net, _, _ in units].count("c4") == 16
+    wiring = {}
+    for a, b, value in re.findall(r"^C\S+ (\S+) (\S+) (\S+)$", text, re.M):
+        wiring[frozenset((a, b))] = wiring.get(frozenset((a, b)), 0.0) + float(value)
+    error = wiring[frozenset(("top", "c4"))] - 16 * wiring[frozenset(("top", "c0"))]
+    assert float(reported("c4")["ratio error (fF)"]) == pytest.approx(error * 1e15, abs=6e-4)
+
+
+def test_bottom_net_to_ground_from_the_drawing():
+    """c0's wiring to ground from the drawn geometry and the kit's capacitance to met1 in sky130A.tech.
+
+    The met3 of c0 is the 7.20 um square plate (6.92 um capm and a 0.14 um rim), its 0.40 x 1.065 um tab down
+    to the track and its 0.40 x 0.70 um bus: 51.84 + 0.43 + 0.28 = 52.55 um2 and 28.8 + 2.13 + 2.2 = 33.13 um
+    of edge. Its met2 track runs from the bus at x -1.90 to the tab at 4 x 8.52 + 0.25 x 6.92 = 35.81 um and
+    0.185 um past each via2, 38.08 x 0.28 um: 10.66 um2 and 76.72 um of edge. All of it lies over the grounded
+    met1 plane, at 34.54 aF/um2 and 54.81 aF/um for met3 and 133.86 aF/um2 and 67.05 aF/um for met2:
+    52.55 x 34.54 + 33.13 x 54.81 + 10.66 x 133.86 + 76.72 x 67.05 = 1815 + 1816 + 1427 + 5144 aF = 10.20 fF.
+    The hand value leaves out the track's coupling to the ground track beside it and the fringe that the
+    neighbouring plates screen, so it is held to 25 %, which still catches a factor of 2.
+    """
+    metal3_area = 7.20 ** 2 + 0.40 * 1.065 + 0.40 * 0.70
+    metal3_edge = 4 * 7.20 + 2 * 1.065 + 2 * (0.40 + 0.70)
+    track = 4 * 8.52 + 0.25 * 6.92 + 1.90 + 2 * 0.185
+    metal2_area, metal2_edge = track * 0.28, 2 * (track + 0.28)
+    hand = (metal3_area * 34.54 + metal3_edge * 54.81 + metal2_area * 133.86 + metal2_edge * 67.05) * 1e-3
+    assert hand == pytest.approx(10.20, abs=0.01)
+    found = float(reported("c0")["bottom net to ground (fF)"])
+    assert abs(found - hand) <= 0.25 * hand, (found, hand)
 
 
 def test_unit_formula():

@@ -105,6 +105,23 @@ def test_one_unit_gap_fails(tmp_path, layer):
         assert f"{layer} " in text and "4.000," in text
 
 
+@pytest.mark.parametrize("top, passes", [(-340, True), (-339, False), (0, False)])
+def test_nwell_notch_under_n_ring(tmp_path, top, passes):
+    # the tap's outer edge is at -0.34 um, so a notch up to -0.339 reaches one database unit into it
+    canvas = ring(kind="n")
+    slit(canvas, "nwell", kdb.Box(4000, -1000, 4001, top))
+    result = judged(canvas, tmp_path)
+    assert result.passed == passes, result.failures
+    if not passes:
+        assert "nwell leaves the n ring tap uncovered at 4.000," in "; ".join(result.failures)
+
+
+def test_n_ring_without_nwell_fails(tmp_path):
+    canvas = ring(kind="n")
+    replace(canvas, "nwell", kdb.Region())
+    assert failures(canvas, tmp_path) == "nwell leaves the n ring tap uncovered at 4.000,-0.170"
+
+
 def test_gap_in_inner_ring_fails(tmp_path):
     canvas = Canvas("double")
     guard(canvas, INNER, RingParams("double"), "n", {"inner": "b", "outer": "guard"})

@@ -1,4 +1,4 @@
-"""Centroid and dummy check of matched devices and unit capacitors, read from the GDS."""
+"""Centroid and dummy check of matched devices and unit capacitors, and an array's plane and shield, from the GDS."""
 
 import argparse
 import math
@@ -42,6 +42,7 @@ class Result:
     actives: int = 0
     dummies: int = 0
     kind: str = "devices"
+    notes: list = field(default_factory=list)   # further properties that passed, for the pass line
 
     @property
     def passed(self):
@@ -51,8 +52,20 @@ class Result:
         if not self.passed:
             return f"{cell}: centroid FAIL: " + "; ".join(self.failures)
         where = " and ".join(f"{x:.4f},{y:.4f}" for x, y in self.centres)
+        notes = "".join(f"; {note}" for note in self.notes)
         return (f"{cell}: centroid pass ({len(self.centroids)} groups of {self.actives} {self.kind} "
-                f"on centre {where}; {self.dummies} dummies)")
+                f"on centre {where}; {self.dummies} dummies{notes})")
+
+
+@dataclass
+class Plate:
+    """One unit capacitor as drawn; areas in um2."""
+    group: str
+    box: tuple          # capm, um
+    area: float         # capm
+    bare: float = 0.0   # bottom plate not over the grounded met1 plane
+    over: float = 0.0   # bottom plate over met1 of any net
+    open: float = 0.0   # capm not under met5
 
 
 def area(box):
@@ -181,6 +194,21 @@ def judge(devices, rows=False, equal=False, groups=None, by_gate=False):
             if span[0] > need[0] + EPSILON or span[2] < need[2] - EPSILON:
                 fail(f"dummy row {side} spans x {span[0]:.4f} to {span[2]:.4f}, "
                      f"short of {need[0]:.4f} to {need[2]:.4f}")
+
+        # every dummy row holds a finger over each finger of the active row on its side
+        full = 0
+        for index in (*below, *above):
+            edge = active_rows[0] if index < active_rows[0] else active_rows[-1]
+            have = [centre_of(b)[0] for _, b in table[index]]
+            gaps = [x for x in (centre_of(b)[0] for _, b in table[edge])
+                    if not any(abs(x - place) <= TOLERANCE + EPSILON for place in have)]
+            if gaps:
+                y = centre_of(table[index][0][1])[1]
+                fail(f"dummy row at y {y:.4f} has no finger at x " + ", ".join(f"{x:.4f}" for x in gaps))
+            else:
+                full += 1
+        if full:
+            result.notes.append(f"{full} dummy rows without gaps")
     return result
 
 
@@ -217,6 +245,64 @@ def judge_units(units, counts=None):
                 fail(f"{name} {where:.4f} has no dummy {sides[0]} its active units")
             if not any(place > max(active) + EPSILON for place in dummies):
                 fail(f"{name} {where:.4f} has no dummy {sides[1]} its active units")
+    return result
+
+
+def judge_plates(plates, planes=None, shield=False):
+    """Judge the drawn units of a capacitor array, a list of Plate with group DUMMY for dummies.
+
+    Every unit must hold the same capm area. planes maps each active group to whether the grounded met1
+    plane lies under its bottom plates; with shield, met5 must cover the capm of every active unit.
+    """
+    result = Result(kind="units")
+    fail = result.failures.append
+    if not plates:
+        fail("no units")
+        return result
+
+    def at(plate):
+        x, y = centre_of(plate.box)
+        return f"{x:.4f},{y:.4f}"
+
+    def tell(what, found):
+        if found:
+            count = f"{len(found)} x " if len(found) > 1 else ""
+            fail(f"{count}{what}, first at {at(found[0])}")
+
+    # equal capm area
+    least = min(plates, key=lambda plate: plate.area)
+    most = max(plates, key=lambda plate: plate.area)
+    if most.area - least.area > EPSILON:
+        fail(f"capm area from {least.area:.6f} um2 at {at(least)} to {most.area:.6f} um2 at {at(most)}")
+    else:
+        result.notes.append(f"{len(plates)} capm of {least.area:.4f} um2")
+
+    actives = [plate for plate in plates if plate.group != DUMMY]
+
+    # plane under the flagged groups only
+    if planes is not None:
+        before = len(result.failures)
+        unknown = sorted({plate.group for plate in actives} - set(planes))
+        if unknown:
+            fail("no plane flag for " + ", ".join(unknown))
+        for group in sorted(planes):
+            members = [plate for plate in actives if plate.group == group]
+            if planes[group]:
+                tell(f"{group} bottom plate off the grounded met1 plane",
+                     [plate for plate in members if plate.bare > EPSILON])
+            else:
+                tell(f"met1 under a {group} bottom plate, which has no plane",
+                     [plate for plate in members if plate.over > EPSILON])
+        if len(result.failures) == before:
+            flagged = [group for group in sorted(planes) if planes[group]]
+            result.notes.append("plane under " + (" ".join(flagged) if flagged else "no group"))
+
+    # shield over the top plates
+    if shield:
+        bare = [plate for plate in actives if plate.open > EPSILON]
+        tell("active capm not under met5", bare)
+        if not bare:
+            result.notes.append(f"met5 over {len(actives)} units")
     return result
 
 
@@ -337,27 +423,45 @@ def read_devices(path, cell_name, dummy="b"):
     return devices
 
 
-def read_units(path, cell_name, dummy="b"):
-    """Unit capacitors as (group, box): the net of the met3 bottom plate under each capm, DUMMY on the dummy net."""
+def read_plates(path, cell_name, dummy="b"):
+    """Unit capacitors as Plate: the group is the net of the met3 bottom plate under each capm, DUMMY on the dummy net.
+
+    The plane is the met1 on the dummy net.
+    """
     layout, cell = read_layout(path, cell_name)
     unit = layout.dbu
-    plates = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["capm"]))).merged()
-    if plates.is_empty():
+    square = unit * unit
+
+    def merged(name):
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    capm = merged("capm")
+    if capm.is_empty():
         raise CheckError(f"no capm units in {cell_name}")
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     conductors = connect(l2n, layout, STACK)
     l2n.extract_netlist()
 
+    metal1, metal3, metal5 = merged("met1"), merged("met3"), merged("met5")
+    circuit = l2n.netlist().circuit_by_name(cell_name)
+    ground = circuit.net_by_name(dummy) if circuit is not None else None
+    plane = kdb.Region() if ground is None else l2n.shapes_of_net(ground, conductors["met1"], True).merged()
+
     units = []
     strays = []
-    for polygon in plates.each():
+    for polygon in capm.each():
         box = to_um(polygon.bbox(), unit)
         net = l2n.probe_net(conductors["met3"], spot(polygon))
         if net is None or not net.name:
             strays.append(centre_of(box))
-        else:
-            units.append((DUMMY if net.name == dummy else net.name, box))
+            continue
+        footprint = kdb.Region(polygon)
+        bottom = metal3.interacting(footprint)
+        units.append(Plate(DUMMY if net.name == dummy else net.name, box, polygon.area() * square,
+                           bare=(bottom - plane).area() * square,
+                           over=(bottom & metal1).area() * square,
+                           open=(footprint - metal5).area() * square))
     if strays:
         x, y = strays[0]
         count = f"{len(strays)} units" if len(strays) > 1 else "1 unit"
@@ -365,18 +469,30 @@ def read_units(path, cell_name, dummy="b"):
     return units
 
 
+def read_units(path, cell_name, dummy="b"):
+    """Unit capacitors as (group, box), as read_plates finds them."""
+    return [(plate.group, plate.box) for plate in read_plates(path, cell_name, dummy)]
+
+
 def check(path, cell_name, rows=False, equal=False, groups=None, by_gate=False, dummy="b"):
     return judge(read_devices(path, cell_name, dummy), rows, equal, groups, by_gate)
 
 
-def check_units(path, cell_name, counts=None, dummy="b"):
-    return judge_units(read_units(path, cell_name, dummy), counts)
+def check_units(path, cell_name, counts=None, planes=None, shield=False, dummy="b"):
+    plates = read_plates(path, cell_name, dummy)
+    result = judge_units([(plate.group, plate.box) for plate in plates], counts)
+    drawn = judge_plates(plates, planes, shield)
+    result.failures += drawn.failures
+    result.notes += drawn.notes
+    return result
 
 
 def rules(params):
     """How a catalogued cell is checked: ("mos", options), ("caps", options), or None for a ring cell."""
     if isinstance(params, CapArrayParams):
-        return "caps", {"counts": {f"c{k}": n for k, n in enumerate(params.groups)}}
+        return "caps", {"counts": {f"c{k}": n for k, n in enumerate(params.groups)},
+                        "planes": {f"c{k}": flag for k, flag in enumerate(params.planes)},
+                        "shield": True}
     if type(params) in GROUP_COUNTS:
         return "mos", {"rows": params.pattern == "cc",
                        "equal": isinstance(params, (PairParams, ChopperParams)),

@@ -59,7 +59,7 @@ The block's sizing is code that can be rerun for another sensor. `sensors/defaul
 
 ## Own checks
 
-`make centroid` reads every matched cell's GDS: it extracts the MOS fingers with their gate, source and drain nets (or the MIM units with their bottom-plate nets), groups them, and requires each group's centroid on the centre of the active devices within half the grid. It also requires equal gate area where the groups are meant to be equal (pairs, chopper switches), the expected unit count of each capacitor group, dummies at every row end, dummy rows above and below a common-centroid MOS array, and a ring of dummy units around a capacitor array. `make ringcheck` reads every catalogued cell's GDS and proves that its tap ring is one closed loop on tap, implant, li1 and met1, contacted along its whole length, with every diffusion, gate, well and capacitor inside its hole. A planted fault in `tests/faults` leaves a ring segment out of the generator, and `signoff run` requires `make ringcheck` to fail on it.
+`make centroid` reads every matched cell's GDS: it extracts the MOS fingers with their gate, source and drain nets (or the MIM units with their bottom-plate nets), groups them, and requires each group's centroid on the centre of the active devices within half the grid. It also requires equal gate area where the groups are meant to be equal (pairs, chopper switches), the expected unit count of each capacitor group, dummies at every row end, dummy rows above and below a common-centroid MOS array with a finger over every finger of the active row next to them, and a ring of dummy units around a capacitor array. In a capacitor array, every unit, active or dummy, must have the same capm area, the grounded met1 plane must lie under the whole bottom plate of every unit whose group has its `plane` flag set and under no unit of any other group, and met5 must cover the capm of every active unit. `make ringcheck` reads every catalogued cell's GDS and proves that its tap ring is one closed loop on tap, implant, li1 and met1, contacted along its whole length, with every diffusion, gate, well and capacitor inside its hole. A planted fault in `tests/faults` leaves a ring segment out of the generator, and `signoff run` requires `make ringcheck` to fail on it.
 
 ## Layout of the repository
 
