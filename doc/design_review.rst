@@ -3,7 +3,7 @@ Design review
 
 Two reviews of the plan have been written so far, and this table is how we keep track of what they found.
 Each row gives the case that would fail, how much it matters, what changed in kirlo architecture because of it, and the bench or test that will show the fault if it ever comes back.
-Rows R1 to R10 come from "Design review of the plan", and rows R11 to R13 from a second review of the plan filed as issue 7.
+Rows R1 to R10 come from "Design review of the plan", rows R11 to R13 from a second review of the plan filed as issue 7, and rows R18 to R21 from the later reviews and probes in "Design review of the plan", section Later reviews.
 
 Steps 1 to 4 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads, the unit-capacitor array and the design study), so most covering benches belong to later parts.
 Each such row names the part and its step, and says where it is not written yet.
@@ -24,7 +24,7 @@ Findings
      - A packet lands on one summing node. If nothing holds the summing-node common mode, only 0.54 to 0.70 of the packet reaches Cint (ideal OTA, 5.5 pF on ``sense``, 3 pF Cint). The rest stays on ``sense`` and is cleared at the next reset, and because that share depends on Cx and on pad capacitance the transfer bows by 3 to 4 LSB at 10 bits.
      - high
      - An ICMFB holds both summing nodes at vcmi during p2 through two matched capacitors, so it puts no DC current into them. The behavioural model carries the node capacitances and the ICMFB's finite gain. R11 shows that these capacitors must be switched.
-     - The behavioural sweep over plus and minus 0.25 pF with and without the ICMFB (step 4): ``tests/test_modulator.py::test_transfer_without_icmfb`` fits a slope of 0.70 without it, and ``test_ideal_loop_within_half_lsb`` holds 0.5 LSB with it. ``tests/test_sizing.py::test_sized_loop_with_switched_icmfb`` runs the loop with the sized capacitors. icmloop bench for loop gain and settling inside p2 (ota, step 5, not written yet). conv32 at both ends of the span (frontend, step 9, not written yet).
+     - The behavioural sweep over plus and minus 0.25 pF with and without the ICMFB (step 4): ``tests/test_modulator.py::test_transfer_without_icmfb`` fits a slope of 0.70 without it, and ``test_ideal_loop_within_half_lsb`` holds 0.5 LSB with it. ``tests/test_sizing.py::test_sized_loop_with_switched_icmfb`` runs the loop with the sized capacitors. icmloop bench for loop gain and settling inside p2 (ota, step 5, not written yet). conv32 at both ends of the span (frontend, step 10, not written yet).
    * - R2
      - An OTA bench closed in plain unity feedback sits its inputs at vcmo = 0.6 V. At ss and -40 C the pair's source would need 1.29 V, the tail gives only 2.8 to 6.9 uA, and the unity-gain frequency reads 2.5 MHz, a failure the integrator never has. At ff and 125 C the same bench would hide R3.
      - high
@@ -39,12 +39,12 @@ Findings
      - With the C-2C inner nodes reset to vcmi, a falling step of the three C-2C bits pulls the middle node to -0.41 V. The reset switch that should be off then conducts and loses up to 16 fC (1.06 LSB) in 450 ns at ff and 125 C, on down-steps only.
      - high
      - The inner nodes are reset to vcmo. The 0.71 V step then stays at least 0.11 V inside both rails in either direction.
-     - trimsweep as one transient with 1.2 V steps of both polarities at ff_hot and ss_cold, where codes 6, 7, 8 and 255 must agree between polarities within 0.1 LSB (trim_array, step 7, not written yet).
+     - trimsweep as one transient with 1.2 V steps of both polarities at ff_hot and ss_cold, where codes 6, 7, 8 and 255 must agree between polarities within 0.1 LSB (trim_array, step 8, not written yet).
    * - R5
      - A ground plane under the array adds about 12 fF of met3-to-met2 capacitance to each inner C-2C node. Every step from code 8k - 1 to 8k then carries 0.49 to 0.70 LSB of DNL at the capacitance corners.
      - high
      - No plane under the C-2C units or their inner routes. The bridge's bottom plate is on ``sense`` and the series capacitors' bottom plates face the LSB end. The sizing code allows at most 8 fF per inner node and sizes the termination from extraction.
-     - The cap_array generator takes a plane flag per group and cuts the met1 plane under a group without one, with its units and tracks (step 3, ``tests/test_layout.py::test_cap_array_plane_follows_groups``). trimsweep dnl_lsb on the extracted trim_array at ff_cold, ff_hot and ss_hot (step 7, not written yet). Ladder weights from the sizing code (step 4, 0.27 LSB of DNL at 8 fF on each inner node; ``tests/test_modulator.py::test_ladder_parasitic_dnl`` gives 0.39 LSB at 12 fF, short of the review's 0.49) against an ngspice run of the extracted ladder (step 7, not written yet).
+     - The cap_array generator takes a plane flag per group and cuts the met1 plane under a group without one, with its units and tracks (step 3, ``tests/test_layout.py::test_cap_array_plane_follows_groups``). trimsweep dnl_lsb on the extracted trim_array at ff_cold, ff_hot and ss_hot (step 8, not written yet). Ladder weights from the sizing code (step 4, 0.27 LSB of DNL at 8 fF on each inner node; ``tests/test_modulator.py::test_ladder_parasitic_dnl`` gives 0.39 LSB at 12 fF, short of the review's 0.49) against an ngspice run of the extracted ladder (step 8, not written yet).
    * - R6
      - The plan first took gm/Id = 20 for the input pair. The kit gives 12.5 to 16.9 for pfet_01v8_lvt at L = 1 um, and at ss, 125 C with the cap-high Cc of 2.24 pF the crossing falls to 3.94 MHz, under the specification's limit of 4 MHz.
      - high
@@ -64,7 +64,7 @@ Findings
      - The reset shorted the outputs through an LVT switch at 0.6 V. With the OTA open in differential mode, its offset pushes the whole second-stage current through 10.6 kOhm at tt, leaving 0.13 V on Cint (about one count), or through 162 kOhm at ss and -40 C, where the outputs rail.
      - medium
      - The output short is a native nfet_03v3_nvt of about 10/0.5 um, with under 5 mV across it at 12 uA at ff and 125 C.
-     - A reset bench at ss_cold and ff_hot with a 5 mV offset source, printing the differential output when rst releases (frontend, step 8, not written yet). This bench is still missing from the bench list in kirlo architecture, section Benches and rows.
+     - A reset bench at ss_cold and ff_hot with a 5 mV offset source, printing the differential output when rst releases (frontend, step 9, not written yet). This bench is still missing from the bench list in kirlo architecture, section Benches and rows.
    * - R10
      - Native CMFB sensing pairs that drive the load gates directly have a Vds of -0.13 V at ff and 125 C, so the common-mode loop has no gain there. The kit models the native device only for L from 0.5 to 0.908 um.
      - medium
@@ -73,7 +73,7 @@ Findings
    * - R11
      - The ICMFB capacitors (about 0.35 pF per side, what is left of the 6 pF summing-node total) are never reset, while every p1 resets ``sense`` and the reference top plates to vcmi. If the replica regulates above vcmi, each p2 takes (5.5 + 0.3) pF times that offset from the summing nodes and only the far plates can give it back. A high-gain ICMFB therefore walks its far plates to the rail and then drops part of the packet on alternate cycles. With a 3 mV replica offset the stand-in loses 16.3 to 16.6 fC per cycle (23 to 24 LSB at N = 1024) for a dC of 0.1 pF or more in either direction, with the sign of dC.
      - high
-     - Switch the ICMFB capacitors as well. Both plates are reset in p1 (the summing side to vcmi, the far plate to a mid level) and joined in p2, so the loop can deliver its charge afresh every cycle. They are sized for the full-span packet plus the offset, and the stand-in shows 0.35 pF is too small for that. This changes the plan and the ota cell (step 5, not built yet) and the behavioural model, which now carries both forms (step 4, ``tests/test_modulator.py::test_planned_icmfb_caps_walk_with_replica_offset``). Sizing makes them 500 fF per side for the packet and a 3 mV offset.
+     - Switch the ICMFB capacitors as well. Both plates are reset in p1 (the summing side to vcmi, the far plate to a mid level) and joined in p2, so the loop can deliver its charge afresh every cycle. They are sized for the full-span packet plus the offset, and the stand-in shows 0.35 pF is too small for that. This changes the plan and the ota cell (step 5, not built yet) and the behavioural model, which now carries both forms (step 4, ``tests/test_modulator.py::test_planned_icmfb_caps_walk_with_replica_offset``). Sizing made them 500 fF per side for the packet and a 3 mV offset, and R19 raises them to 750 fF.
      - ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements (no process corner). Later the icmloop bench with a 3 mV replica offset in both signs, printing the far-plate range and the charge per cycle (ota, step 5, not written yet), and the replica offset and far-plate range in the behavioural model (step 4, ``test_planned_icmfb_caps_walk_with_replica_offset``: 22 to 24 LSB planned, 0.77 LSB switched).
    * - R12
      - Only the inputs and the folding nodes are chopped, so the PMOS load current sources (4/2 um at 4 uA) come after the output chopper and their mismatch becomes a fixed input offset of gm_load / gm1 times their threshold difference. That ratio is 0.39 at tt and 27 C. The kit's mismatch figure for pfet_01v8_lvt gives 5.4 mV sigma for a 4/2 pair, about 6.3 mV at the input at 3 sigma, against the specification's limit of 100 uV. In the converter this offset adds in even and odd cycles alike, 1.13 fC per cycle (1.6 LSB) for 0.39 mV.
@@ -83,8 +83,28 @@ Findings
    * - R13
      - One count at N = 32 is 18.75 fF of dC, which is 32 LSB at N = 1024. A loss the model does not carry (switch injection, ICMFB settling) of 7 fC per cycle costs 10 LSB at N = 1024 but moves the N = 32 count by only 0.31, so a count comparison in conv32 passes a circuit that fails the conversion row by ten times.
      - medium
-     - conv32 also compares the integrator charge after 32 cycles, with the reference packets of any differing decisions added back, within 32 x 0.70 fC = 22.5 fC (7.5 mV differential) at several dC. Reading that charge at two cycle counts as well would separate a per-cycle loss from one-off charge such as the rst release (frontend, step 9, not written yet).
+     - conv32 also compares the integrator charge after 32 cycles, with the reference packets of any differing decisions added back, within 32 x 0.70 fC = 22.5 fC (7.5 mV differential) at several dC. Reading that charge at two cycle counts as well would separate a per-cycle loss from one-off charge such as the rst release (frontend, step 10, not written yet).
      - ``python3 benches/review/conv32_resolution.py``, run 2026-12-19 (arithmetic only, no corner).
+   * - R18
+     - An OTA bench that returns each output to the opposite input through a DC level shift also returns the output common mode to the input common mode. Through the tail's output conductance that is a positive loop, and in a schematic probe with the CMFB range at plus and minus 25 percent the operating point latched with both outputs at vdda and the input pair starved, at tt and ss at -40 C, ss at 125 C and ff at -40 C. The converter has no such path, because Cint blocks DC and the ICMFB holds the input common mode.
+     - medium
+     - The OTA benches feed back only the differential output and hold the input common mode at vcmi. The CMFB's range is at least plus and minus 50 percent of the load current, because plus and minus 25 percent left the output common mode 93 mV low at ff and 125 C in the same probe.
+     - loopgain and headroom at all seven corners, printing the output and first-stage common modes (ota, step 5, not written yet).
+   * - R19
+     - The far plates of Cicm carry the whole common-mode charge of the packet. A full-span packet of 0.3 pC on two 500 fF plates needs 0.3 V, the whole 0.3 to 0.9 V that a folded output swings, and at the low-capacitance corner (440 fF) it needs 0.341 V, so the amplifier stops 41 mV short every cycle. 36 fC stays uncorrected, ``sense`` throws 17 fC away at each reset, and the transfer compresses by about 24 LSB at each end of the span. A 3 mV offset alone costs about 7 LSB there at tt. The sizing also counted only the selected trim units on ``sense`` (5.5 pF), while the top plate of every unit is there, about 6.7 pF.
+     - high
+     - Cicm is sized so that the full-span common-mode charge moves the far plates by at most 0.2 V at cap_nom, 750 fF per side for the default sensor. ``sense`` counts every trim unit's top plate, and the OTA's load and crossing target follow from it. The behavioural model gets the ICMFB output's swing limit.
+     - ``python -m kirlo.design.sizing``, run 2026-12-19 (gm/Id tables at the seven corners): ``sense`` 6.70 pF with 3.20 pF of trim top plates, Cicm 750 fF, a far-plate step of 200 mV at cap_nom and 243 mV at cap_low with 3 mV of ICMFB offset, a summing node of 7.60 pF and a load of 2.30 pF per side. ``tests/test_sizing.py::test_charge_path_by_hand`` and ``test_load_by_hand`` hold these against hand values. The icmloop far-plate range at ff_cold and ff_hot with dC of plus and minus 0.25 pF and 3 mV of either sign, and the swing limit in the model (ota, step 5b, not written yet).
+   * - R20
+     - The middle C-2C node steps 0.71 V from vcmo, to 1.31 V or -0.11 V, which is 0.11 V beyond a rail. A transmission-gate reset conducts there through its PMOS half, about 1 uA at ff and 125 C, and loses 12.6 fC a cycle at code 255 (18 LSB) on rising steps only. At tt the loss is 9.6 LSB at 125 C against 1.8 LSB at 27 C, so a calibration at room temperature drifts by 8 LSB.
+     - medium
+     - Each inner-node reset is a lone nfet_01v8_lvt with its gate at 0 V in p2. In the reviewer's run it delivered 104.3 to 104.7 fC in both polarities at ff and 125 C and at ss and -40 C.
+     - trimsweep with both polarities at ff_hot and ss_cold, codes 6, 7, 8 and 255 within 0.1 LSB (trim_array, step 8, not written yet).
+   * - R21
+     - conv32's charge tolerance of 22.5 fC after 32 cycles is 0.7 fC a cycle, the whole 1 LSB budget of the conversion row. A model error of 0.69 fC a cycle passes conv32, behave then passes with 1 LSB of model error, and the circuit reaches about 2 LSB. The OTA's settling residue at ss_hot moves the 32-cycle charge by about 6 fC without being an error, because the model lacks it, and R19's tt case passes every bench, because conv32 has no offset and the model no swing limit.
+     - medium
+     - The model carries the OTA's settling residue and the ICMFB's swing limit. conv32 holds the charge within 7 fC (0.3 LSB a cycle), which leaves 0.7 LSB to behave, and adds cases at both ends of the span with 3 mV at the ICMFB and 5 mV at the OTA input.
+     - conv32 at dC of plus and minus 0.25 pF with the offsets, and behave with the model's new terms (frontend, step 10, not written yet).
 
 Runs behind R11 to R13
 ----------------------

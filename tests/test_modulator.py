@@ -4,8 +4,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from kirlo.design.modulator import (ModulatorParams, convert, error_lsb, ladder_weights, trim_capacitance, trim_dnl,
-                                    worst_error)
+from kirlo.design.modulator import (ModulatorParams, convert, error_lsb, ladder_input, ladder_weights, trim_capacitance,
+                                    trim_dnl, worst_error)
 from kirlo.params import ParamError
 
 IDEAL = ModulatorParams(ota_gain=math.inf, icmfb_loop_gain=math.inf, icmfb_switched=True, replica_offset=0.0,
@@ -88,6 +88,20 @@ def test_ladder_parasitic_dnl():
     assert np.all(dnl[octave] > 0.35)
     assert np.max(np.abs(np.delete(dnl, octave))) < 0.15
     assert np.max(trim_dnl(replace(IDEAL, ladder_parasitic_ff=8.0))) < 0.5
+
+
+def test_ladder_input_by_hand():
+    # the 2 Cu bridge in series with the ladder, which shows 2 Cu at its first node: Cu
+    assert ladder_input(0.1) == pytest.approx(0.1)
+    # 8 fF on each inner node, from the LSB end: 0.208 pF, 0.2 in series plus 0.108 is 0.20996, then 0.21043,
+    # and the bridge in series with that is 0.10254 pF
+    def series(a, b):
+        return a * b / (a + b)
+    node = 0.1 + 0.1 + 0.008
+    for _ in range(2):
+        node = 0.1 + 0.008 + series(0.2, node)
+    assert ladder_input(0.1, 8.0) == pytest.approx(series(0.2, node), rel=1e-9)
+    assert ladder_input(0.1, 8.0) == pytest.approx(0.10254, abs=1e-5)
 
 
 @pytest.mark.parametrize("field, value", [

@@ -53,8 +53,9 @@ meas dc vdsat find saturation when current={current}
 
 def test_current_budget(design):
     total = sum(current for _, current in design.budget)
-    assert total == pytest.approx(sz.BIAS + sz.TAIL + 2 * sz.FOLD + 2 * design.second + sz.CMFB + sz.ICMFB
+    assert total == pytest.approx(sz.BIAS + design.tail + 2 * design.fold + 2 * design.second + sz.CMFB + sz.ICMFB
                                   + sz.COMPARATOR)
+    assert design.fold == pytest.approx(design.tail / 2)
     assert total < 60e-6
 
 
@@ -67,12 +68,30 @@ def test_charge_path_by_hand(design):
     # step: (1.2 V x (0.25 pF + 6.25 fF) + 2 x 1.2 V x 150 fF) / 3 pF / 2
     assert design.cint == pytest.approx(3e-12)
     assert design.step == pytest.approx((1.2 * 0.25625e-12 + 0.36e-12) / 3e-12 / 2)
-    assert design.feedback == pytest.approx(3 / (3 + 5.5 + 0.15 + 0.5))
+    # sense: 2 pF sensor, 31 binary units of 100 fF, the 200 fF bridge in series with the ladder's 200 fF, 1.5 pF pin
+    assert design.sense == pytest.approx((2.0 + 3.1 + 0.1 + 1.5) * 1e-12)
+    # Cicm: the full span's 1.2 V x 0.25 pF over two plates moves them by at most 0.2 V
+    assert design.icmfb_cap == pytest.approx(1.2 * 0.25e-12 / (2 * 0.2))
+    assert design.feedback == pytest.approx(3 / (3 + 6.7 + 0.15 + 0.75))
+
+
+def test_load_by_hand(design):
+    # 3 pF Cint in series with 6.7 + 0.15 + 0.75 pF, plus 50 fF of comparator and 100 fF of wiring
+    assert design.load == pytest.approx((3 * 7.6 / 10.6 + 0.05 + 0.1) * 1e-12, rel=1e-6)
+    assert design.load == pytest.approx(2.30e-12, abs=0.01e-12)
+
+
+def test_crossing_target_by_hand(design):
+    # 2 percent left after 450 ns at a feedback factor of 0.283 asks ln(50) / (2 pi 0.283 450 ns) = 4.89 MHz,
+    # under the 5 MHz floor
+    assert design.settling_target == pytest.approx(math.log(50) / (2 * math.pi * design.feedback * 450e-9))
+    assert design.settling_target == pytest.approx(4.89e6, rel=0.005)
+    assert design.target == pytest.approx(5e6)
 
 
 def test_noise_by_hand(design):
-    # sqrt(2 k T C N) / (Vexc N) at 27 C with C = 5.5 + 0.3 + 0.5 pF
-    charge = math.sqrt(2 * 1.380649e-23 * 300.15 * 6.3e-12 * 1024)
+    # sqrt(2 k T C N) / (Vexc N) at 27 C with C = 6.7 + 0.3 + 0.75 pF
+    charge = math.sqrt(2 * 1.380649e-23 * 300.15 * 7.75e-12 * 1024)
     assert design.noise["tt"] == pytest.approx(charge / (1.2 * 1024), rel=1e-3)
     assert design.noise["tt"] < design.lsb / 10
 
@@ -89,13 +108,13 @@ def test_crossing_against_one_device(design, tmp_path):
     found = device_point(tmp_path, pair.kind, "ss_hot", pair.width, pair.length, pair.current)
     crossing = found["gm"] / (2 * math.pi * design.cc * sz.CAP_FACTOR["high"])
     assert design.ugf["ss_hot"] == pytest.approx(crossing, rel=0.02)
-    assert min(design.ugf.values()) >= sz.UGF_TARGET * 0.999
+    assert min(design.ugf.values()) >= design.target * 0.999
 
 
 def test_output_pole_against_one_device(design, tmp_path):
     second = design.devices["second"]
     found = device_point(tmp_path, second.kind, "ff_cold", second.width, second.length, second.current)
-    ratio = found["gm"] / (2 * math.pi * sz.LOAD) / design.ugf["ff_cold"]
+    ratio = found["gm"] / (2 * math.pi * max(design.load, sz.BENCH_LOAD)) / design.ugf["ff_cold"]
     assert design.pole_ratio["ff_cold"] == pytest.approx(ratio, rel=0.03)
     assert min(design.pole_ratio.values()) >= sz.POLE_RATIO * 0.999
 
@@ -136,11 +155,40 @@ def test_no_budget_misses_for_the_default_sensor(design):
     assert sz.misses_of(design) == []
 
 
-def test_a_fast_clock_breaks_settling():
+def scaled_sensor(capacitance=1.0, clock=1.0):
     sensor = load_sensor(ROOT / "sensors" / "default.toml")
-    fast = type(sensor)(sensor.nominal_pf, sensor.span_pf, 3.0, sensor.cycles, sensor.parasitic_pf)
-    design = sz.size(fast)
-    assert design.settling["ss_hot"]["residue"] > 0.2
+    return type(sensor)(sensor.nominal_pf * capacitance, sensor.span_pf * capacitance, sensor.clock_mhz * clock,
+                        sensor.cycles, sensor.parasitic_pf)
+
+
+def test_larger_sensor_costs_current(design):
+    # four times the capacitance: Cint 12 pF in series with 25.9 pF of summing node is 8.2 pF, 3.6 times the load
+    large = sz.size(scaled_sensor(capacitance=4.0))
+    assert large.load / design.load == pytest.approx((12 * 25.9 / 37.9 + 0.15) / 2.30, rel=0.01)
+    assert 3 < large.load / design.load < 4.5
+    assert large.cc > design.cc and large.tail > design.tail and large.second > design.second
+    found = sz.misses_of(large)
+    assert any(miss.startswith("current budget") and "over 60 uA" in miss for miss in found), found
+
+
+def test_faster_clock_raises_the_crossing_target(design):
+    # p2 falls from 450 to 200 ns at 2 MHz, so the target grows 2.25 times and the residue stays at 2 percent
+    fast = sz.size(scaled_sensor(clock=2.0))
+    assert fast.target >= 2 * design.target
+    assert fast.target == pytest.approx(math.log(50) / (2 * math.pi * fast.feedback * 200e-9))
+    assert max(st["residue"] for st in fast.settling.values()) <= sz.RESIDUE * 1.001
+    assert fast.tail > design.tail and fast.second > design.second
+    assert any(miss.startswith("current budget") for miss in sz.misses_of(fast))
+
+
+def test_command_line_refuses_a_sensor_that_does_not_close(tmp_path, capsys):
+    sensor = tmp_path / "large.toml"
+    sensor.write_text("nominal_pf = 8.0\nspan_pf = 2.0\nclock_mhz = 1.0\ncycles = 1024\nparasitic_pf = 1.5\n")
+    note = tmp_path / "note.md"
+    assert sz.main(["--sensor", str(sensor), "--doc", str(note)]) == 1
+    error = capsys.readouterr().err
+    assert "does not close" in error and "current budget" in error and "uA over 60 uA" in error
+    assert not note.exists()
 
 
 def test_sized_loop_with_switched_icmfb(design):
@@ -154,20 +202,20 @@ def test_sized_loop_with_switched_icmfb(design):
 
 
 def test_nulling_resistor_against_one_device(design, tmp_path):
-    """The zero sits on the output pole: Rz = (1 + CL / Cc) / gm2, here (1 + 2 pF / 1.6 pF) / 140 uS = 16.1 kOhm."""
+    """The zero sits on the output pole: Rz = (1 + CL / Cc) / gm2, here (1 + 2.30 pF / 1.6 pF) / 163 uS = 15 kOhm."""
     second = design.devices["second"]
     found = device_point(tmp_path, second.kind, "tt", second.width, second.length, second.current)
-    assert design.nulling == pytest.approx((1 + 2e-12 / design.cc) / found["gm"], rel=0.03)
+    assert design.nulling == pytest.approx((1 + 2.30e-12 / design.cc) / found["gm"], rel=0.03)
 
 
 def test_slope_over_slew_rate_by_hand(design):
     # ss_hot: the tail's 8 uA into Cc at the cap-high corner, 8 uA / (1.6 pF x 2.23 / 2) = 4.48 V/us, is slower than
-    # the second stage's 10 uA into 2 pF = 5 V/us; the step's initial slope is step / tau
+    # the second stage's 11.5 uA into 2.30 pF = 5 V/us; the step's initial slope is step / tau
     tail_rate = 8e-6 / (1.6e-12 * 2.23 / 2)
-    assert tail_rate < 10e-6 / 2e-12
+    assert tail_rate < 11.5e-6 / 2.30e-12
     st = design.settling["ss_hot"]
     assert st["slope"] == pytest.approx(design.step / st["tau"] / tail_rate, rel=1e-3)
-    assert st["slope"] == pytest.approx(0.256, abs=0.005)
+    assert st["slope"] == pytest.approx(0.221, abs=0.005)
 
 
 @pytest.mark.parametrize("rows", [[("pair", 0.097), ("tail", 0.607)], [("tail", 0.607), ("pair", 0.097)]])
@@ -219,7 +267,7 @@ def test_budgets_just_past_their_limits(design, name, inside, past, text):
         if name == "current":
             return edited(design, budget=budget_at(design, value))
         if name == "crossing":
-            return edited(design, ugf=every_corner(design.ugf, "ss_hot", sz.UGF_TARGET * value))
+            return edited(design, ugf=every_corner(design.ugf, "ss_hot", design.target * value))
         if name == "pole":
             return edited(design, pole_ratio=every_corner(design.pole_ratio, "ff_cold", sz.POLE_RATIO * value))
         if name == "headroom":

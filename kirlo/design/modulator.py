@@ -106,8 +106,8 @@ class Conversion:
 
 # trim array
 
-def ladder_weights(unit_pf, parasitic_ff=0.0):
-    """Charge into the sense node per volt on each C-2C bit, LSB first, in pF."""
+def _ladder(unit_pf, parasitic_ff):
+    """Nodal matrix of the three inner C-2C nodes, MSB node first, with the shunt and bridge values, in pF."""
     _number("unit_pf", unit_pf, 0.0, low_open=True)
     _number("parasitic_ff", parasitic_ff, 0.0)
     shunt, series, termination, bridge = unit_pf, 2 * unit_pf, unit_pf, 2 * unit_pf
@@ -116,8 +116,21 @@ def ladder_weights(unit_pf, parasitic_ff=0.0):
     # shunt Cu per bit, 2 Cu series, Cu termination, 2 Cu bridge to the held sense node
     nodal = np.diag([shunt + bridge + series, shunt + 2 * series, shunt + series + termination]) + parasitic * np.eye(3)
     nodal[0, 1] = nodal[1, 0] = nodal[1, 2] = nodal[2, 1] = -series
+    return nodal, shunt, bridge
+
+
+def ladder_weights(unit_pf, parasitic_ff=0.0):
+    """Charge into the sense node per volt on each C-2C bit, LSB first, in pF."""
+    nodal, shunt, bridge = _ladder(unit_pf, parasitic_ff)
     voltages = np.linalg.solve(nodal, shunt * np.eye(3))
     return tuple(float(bridge * voltages[0, bit]) for bit in (2, 1, 0))
+
+
+def ladder_input(unit_pf, parasitic_ff=0.0):
+    """Capacitance from the sense node into the C-2C section through the bridge, every bit held, in pF."""
+    nodal, _, bridge = _ladder(unit_pf, parasitic_ff)
+    voltages = np.linalg.solve(nodal, np.array([bridge, 0.0, 0.0]))
+    return float(bridge * (1 - voltages[0]))
 
 
 def trim_capacitance(params, code=None):

@@ -14,13 +14,16 @@ These figures come from `python -m kirlo.design.sizing` with `sensors/default.to
 | LSB at N = 1024 | 0.586 fF |
 | trim unit Cu | 100 fF, C-2C step Cu/8 = 12.5 fF |
 | trim range | 3.188 pF |
-| sense node | 5.50 pF |
+| sense node | 6.70 pF: sensor 2 pF, every trim unit's top plate 3.20 pF, pin 1.5 pF |
 | Cint | 3.00 pF per side |
 | C-2C section | bridge 200 fF, shunt 100 fF a bit, series 200 fF, termination 100 fF |
 | C-2C weights, LSB first | 12.50, 25.00, 50.00 fF; with 8 fF on each inner node 11.65, 23.77, 48.73 fF |
 | trim DNL with 8 fF on each inner node | 0.27 LSB, the specification's limit is 0.5 |
-| ICMFB capacitors, switched | 500 fF per side |
-| summing node in p2 | 6.15 pF, feedback factor 0.328 |
+| ICMFB capacitors, switched | 750 fF per side |
+| far-plate step for the full span | 200 mV at cap_nom, 243 mV at cap_low with 3 mV of ICMFB offset |
+| summing node in p2 | 7.60 pF, feedback factor 0.283 |
+| OTA load in p2 | 2.30 pF per side: Cint in series with the summing node, 2.15 pF, the comparator's 50 fF and 100 fF of wiring |
+| crossing target | 5.00 MHz at the slowest corner: 0.02 of the step left after 450 ns of p2 asks 4.89 MHz, and the floor is 5 MHz |
 | largest step on each side | 111 mV in one cycle, 300 mV of swing |
 
 ## Current budget at typical
@@ -30,11 +33,11 @@ These figures come from `python -m kirlo.design.sizing` with `sensors/default.to
 | reference and bias mirrors | 3.0 |
 | first-stage tail | 8.0 |
 | folding branches | 8.0 |
-| second stage, both sides | 20.0 |
+| second stage, both sides | 23.0 |
 | output CMFB | 3.0 |
 | ICMFB | 3.0 |
 | comparator, average at 1 MHz | 1.0 |
-| total, against the specification's limit of 60 uA | 46.0 |
+| total, against the specification's limit of 60 uA | 49.0 |
 
 ## OTA devices
 
@@ -46,27 +49,27 @@ These figures come from `python -m kirlo.design.sizing` with `sensors/default.to
 | ncas | nfet_01v8_lvt | 1.5 / 0.5 | 4.00 | 2.667 |
 | pcas | pfet_01v8_lvt | 7.5 / 0.5 | 4.00 | 0.533 |
 | load | pfet_01v8_lvt | 27 / 2 | 4.00 | 0.148 |
-| second | nfet_01v8_lvt | 2.5 / 0.5 | 10.00 | 4.000 |
-| second_load | pfet_01v8_lvt | 33 / 1 | 10.00 | 0.303 |
+| second | nfet_01v8_lvt | 3 / 0.5 | 11.50 | 3.833 |
+| second_load | pfet_01v8_lvt | 38 / 1 | 11.50 | 0.303 |
 | cmfb_pair | nfet_03v3_nvt | 0.5 / 0.9 | 0.75 | 1.500 |
 | cmfb_sink | nfet_01v8_lvt | 1.5 / 2 | 1.50 | 1.000 |
 | cmfb_load | pfet_01v8_lvt | 2.5 / 1 | 0.75 | 0.300 |
 
-Cc is 1.60 pF at cap_nom and the nulling resistor 16.1 kOhm.
+Cc is 1.60 pF at cap_nom and the nulling resistor 15.0 kOhm. The output pole is sized into 2.30 pF, the larger of the load in p2 and the 2 pF of the specification's unity-gain rows.
 
 ## Crossing, output pole and settling
 
 | corner | gm1 (uS) | crossing (MHz) | gm2 (uS) | output pole over crossing | tau in p2 (ns) | residue after p2 | slope over slew rate | kT/C noise (fF of dC) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 63.8 | 6.34 | 139.6 | 1.75 | 76.5 | 2.79e-03 | 0.29 | 0.0060 |
-| tt_cold | 75.0 | 7.46 | 162.6 | 1.74 | 65.1 | 9.95e-04 | 0.34 | 0.0052 |
-| tt_hot | 55.4 | 5.51 | 116.8 | 1.69 | 88.2 | 6.07e-03 | 0.25 | 0.0069 |
-| ss_cold | 76.2 | 6.80 | 160.8 | 1.88 | 71.4 | 1.84e-03 | 0.35 | 0.0052 |
-| ss_hot | 56.2 | 5.01 | 115.4 | 1.83 | 96.9 | 9.61e-03 | 0.26 | 0.0069 |
-| ff_cold | 73.6 | 8.23 | 164.3 | 1.59 | 59.0 | 4.86e-04 | 0.38 | 0.0052 |
-| ff_hot | 54.4 | 6.08 | 118.2 | 1.55 | 79.9 | 3.57e-03 | 0.28 | 0.0069 |
+| tt | 63.8 | 6.34 | 162.9 | 1.78 | 88.7 | 6.25e-03 | 0.25 | 0.0066 |
+| tt_cold | 75.0 | 7.46 | 189.7 | 1.76 | 75.4 | 2.56e-03 | 0.30 | 0.0058 |
+| tt_hot | 55.4 | 5.51 | 136.3 | 1.71 | 102.1 | 1.22e-02 | 0.22 | 0.0076 |
+| ss_cold | 76.2 | 6.80 | 187.6 | 1.91 | 82.7 | 4.35e-03 | 0.30 | 0.0058 |
+| ss_hot | 56.2 | 5.01 | 134.7 | 1.86 | 112.2 | 1.81e-02 | 0.22 | 0.0076 |
+| ff_cold | 73.6 | 8.23 | 191.7 | 1.61 | 68.3 | 1.38e-03 | 0.33 | 0.0058 |
+| ff_hot | 54.4 | 6.08 | 137.9 | 1.57 | 92.5 | 7.72e-03 | 0.24 | 0.0076 |
 
-The slowest crossing is 5.01 MHz at ss_hot (target 5 MHz), and the output pole sits 1.59 times above the crossing at ff_cold (target 1.5). The integrator settles linearly in p2 when the step's initial slope stays under the slew rates of the tail into Cc and of the second stage into the load. What is left unsettled at the end of p2 is lost with the sense-node reset, in proportion to the packet, so it is a gain error that the signal and reference packets share and the count does not see. The kT/C noise is referred to dC over one conversion, against an LSB of 0.586 fF.
+The slowest crossing is 5.01 MHz at ss_hot (target 5.00 MHz), and the output pole sits 1.61 times above the crossing at ff_cold (target 1.5). The integrator settles linearly in p2 when the step's initial slope stays under the slew rates of the tail into Cc and of the second stage into the load. What is left unsettled at the end of p2 is lost with the sense-node reset, in proportion to the packet, so it is a gain error that the signal and reference packets share and the count does not see. The kT/C noise is referred to dC over one conversion, against an LSB of 0.586 fF.
 
 ## Headroom
 
@@ -74,13 +77,13 @@ Least Vds - Vdsat of the saturated devices, with the folding nodes and the PMOS 
 
 | corner | least (mV) | device | tail | pair | sink | ncas | pcas | second | cmfb_pair |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | cmfb_load | 375 | 418 | 100 | 306 | 248 | 178 | 364 |
-| tt_cold | 100 | sink | 264 | 588 | 100 | 383 | 260 | 204 | 461 |
-| tt_hot | 100 | load | 527 | 186 | 100 | 204 | 227 | 142 | 228 |
-| ss_cold | 100 | sink | 183 | 676 | 100 | 408 | 243 | 203 | 495 |
-| ss_hot | 100 | sink | 446 | 275 | 100 | 229 | 210 | 139 | 263 |
-| ff_cold | 100 | load | 344 | 499 | 100 | 358 | 275 | 205 | 426 |
-| ff_hot | 97 | pair | 607 | 97 | 100 | 180 | 243 | 144 | 193 |
+| tt | 100 | load | 375 | 418 | 100 | 303 | 251 | 180 | 364 |
+| tt_cold | 100 | sink | 264 | 588 | 100 | 380 | 262 | 205 | 461 |
+| tt_hot | 100 | load | 527 | 186 | 100 | 201 | 231 | 144 | 228 |
+| ss_cold | 100 | sink | 183 | 676 | 100 | 405 | 246 | 204 | 495 |
+| ss_hot | 100 | sink | 446 | 275 | 100 | 225 | 214 | 142 | 263 |
+| ff_cold | 100 | load | 344 | 499 | 100 | 355 | 278 | 206 | 426 |
+| ff_hot | 97 | pair | 607 | 97 | 100 | 176 | 246 | 146 | 193 |
 
 ## Budgets that do not close
 
