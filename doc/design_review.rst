@@ -3,9 +3,9 @@ Design review
 
 Two reviews of the plan have been written so far, and this table is how we keep track of what they found.
 Each row gives the case that would fail, how much it matters, what changed in kirlo architecture because of it, and the bench or test that will show the fault if it ever comes back.
-Rows R1 to R10 come from "Design review of the plan", rows R11 to R13 from a second review of the plan filed as issue 7, and rows R18 to R21 from the later reviews and probes in "Design review of the plan", section Later reviews.
+Rows R1 to R10 come from "Design review of the plan", rows R11 to R13 from a second review of the plan filed as issue 7, and rows R14 to R21 from the later reviews and probes in "Design review of the plan", section Later reviews.
 
-Steps 1 to 4 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads, the unit-capacitor array and the design study), so most covering benches belong to later parts.
+Steps 1 to 4 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads, the unit-capacitor array and the design study), and the OTA's circuit of step 5 holds its rows on the schematic, so the remaining covering benches belong to later parts.
 Each such row names the part and its step, and says where it is not written yet.
 
 Findings
@@ -29,12 +29,12 @@ Findings
      - An OTA bench closed in plain unity feedback sits its inputs at vcmo = 0.6 V. At ss and -40 C the pair's source would need 1.29 V, the tail gives only 2.8 to 6.9 uA, and the unity-gain frequency reads 2.5 MHz, a failure the integrator never has. At ff and 125 C the same bench would hide R3.
      - high
      - Every OTA bench closes its loop through an ideal DC shift of vcmo - vcmi, with a feedback factor of 1 and 2 pF per side, so the pair runs at vcmi as in the integrator.
-     - headroom bench printing the input common mode and the tail current at all seven corners, and loopgain at ss_cold and ff_hot (ota, step 5, not written yet).
+     - The headroom bench prints an input common mode of 0.25 V and a tail current of 7.78 to 8.23 uA at all seven corners, and loopgain crosses at 6.82 MHz at ss_cold and 5.71 MHz at ff_hot (``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``). Every OTA bench feeds back only the differential output (R18).
    * - R3
      - A simple PMOS pair with its drains on the second-stage gates keeps only 0.08 to 0.17 V across it at ff and 125 C (source 0.68 V, drain 0.51 V). Its gm/gds drops to 2 to 8 and the OTA reaches 45 to 51 dB. No single vcmi serves both ss, -40 C and ff, 125 C.
      - high
      - Folded-cascode first stage, whose folding nodes sit near 0.2 V at every corner.
-     - At the sizing level (step 4), ``tests/test_sizing.py::test_headroom_at_every_corner`` requires 50 mV of Vds - Vdsat on every saturated device of the folded cascode at all seven corners, and ``test_tail_headroom_against_one_device`` holds the tail's figure at ss and -40 C against an ngspice run. loopgain dc_gain_db at ff_hot, and the headroom bench (ota, step 5, not written yet).
+     - At the sizing level (step 4), ``tests/test_sizing.py::test_headroom_at_every_corner`` requires 50 mV of Vds - Vdsat on every saturated device of the folded cascode at all seven corners, and ``test_tail_headroom_against_one_device`` holds the tail's figure at ss and -40 C against an ngspice run. On the circuit, loopgain gives 95.3 dB at ff_hot and the headroom bench a least Vds - Vdsat of 55.9 mV (ff_cold), with the pair at 129 mV at ff_hot (``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``). The own row ota_headroom holds 50 mV.
    * - R4
      - With the C-2C inner nodes reset to vcmi, a falling step of the three C-2C bits pulls the middle node to -0.41 V. The reset switch that should be off then conducts and loses up to 16 fC (1.06 LSB) in 450 ns at ff and 125 C, on down-steps only.
      - high
@@ -59,7 +59,7 @@ Findings
      - An output chopper of native nfet_03v3_nvt at 0.51 V with its gate at 0 V leaks 0.14 uS per um at ff and 125 C, which takes 4.3 dB off the first stage.
      - medium
      - The output chopper moves to the folding nodes near 0.2 V, where nfet_01v8_lvt switches turn off hard.
-     - loopgain dc_gain_db at ff_hot with the switches as drawn (ota, step 5, not written yet). The nfet_01v8_lvt quad itself is the catalogued cell ``chopper`` (step 2), signed off in DRC, LVS and extraction.
+     - loopgain gives 95.3 dB at ff_hot with the nfet_01v8_lvt quad at the folding nodes, as in the OTA's netlist (``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``). The quad itself is the catalogued cell ``chopper`` (step 2), signed off in DRC, LVS and extraction.
    * - R9
      - The reset shorted the outputs through an LVT switch at 0.6 V. With the OTA open in differential mode, its offset pushes the whole second-stage current through 10.6 kOhm at tt, leaving 0.13 V on Cint (about one count), or through 162 kOhm at ss and -40 C, where the outputs rail.
      - medium
@@ -69,7 +69,7 @@ Findings
      - Native CMFB sensing pairs that drive the load gates directly have a Vds of -0.13 V at ff and 125 C, so the common-mode loop has no gain there. The kit models the native device only for L from 0.5 to 0.908 um.
      - medium
      - PMOS cascode branches hold the native drains near vdda and the difference current is mirrored onto the control node. The parameter class rejects a native L outside 0.5 to 0.9 um.
-     - ``tests/test_params.py::test_native_length_range`` (step 1), ``test_cascode_native_length`` and ``test_chopper_native_length`` (step 2), each refusing a native L of 1 um with the allowed range in the message. cmloop pm_deg at ff_hot and ss_cold, and the headroom bench on the CMFB devices (ota, step 5, not written yet).
+     - ``tests/test_params.py::test_native_length_range`` (step 1), ``test_cascode_native_length`` and ``test_chopper_native_length`` (step 2), each refusing a native L of 1 um with the allowed range in the message. cmloop gives 83.8 degrees at ff_hot and 90.1 degrees at ss_cold, and the headroom bench keeps the native sensing devices 188 mV or more above Vdsat at every corner, their vcmo-side drains on a PMOS source and cascode (``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``).
    * - R11
      - The ICMFB capacitors (about 0.35 pF per side, what is left of the 6 pF summing-node total) are never reset, while every p1 resets ``sense`` and the reference top plates to vcmi. If the replica regulates above vcmi, each p2 takes (5.5 + 0.3) pF times that offset from the summing nodes and only the far plates can give it back. A high-gain ICMFB therefore walks its far plates to the rail and then drops part of the packet on alternate cycles. With a 3 mV replica offset the stand-in loses 16.3 to 16.6 fC per cycle (23 to 24 LSB at N = 1024) for a dC of 0.1 pF or more in either direction, with the sign of dC.
      - high
@@ -79,17 +79,37 @@ Findings
      - Only the inputs and the folding nodes are chopped, so the PMOS load current sources (4/2 um at 4 uA) come after the output chopper and their mismatch becomes a fixed input offset of gm_load / gm1 times their threshold difference. That ratio is 0.39 at tt and 27 C. The kit's mismatch figure for pfet_01v8_lvt gives 5.4 mV sigma for a 4/2 pair, about 6.3 mV at the input at 3 sigma, against the specification's limit of 100 uV. In the converter this offset adds in even and odd cycles alike, 1.13 fC per cycle (1.6 LSB) for 0.39 mV.
      - medium
      - A PMOS chopper quad between the load current sources and their cascodes, with the folding sinks kept on the input-pair side of the NMOS quad. The chopper primitive takes pfet_01v8_lvt for this, catalogued as ``chopper_p`` (step 2). The OTA that uses it is not built yet (step 5).
-     - ``ngspice -b benches/review/load_gm.spice``, run 2026-12-19 at tt and 27 C, and the offset rows of ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements. Later the offset bench over 40 mismatch samples (ota, not written yet), which the order of work puts in step 9 and issue 7 asks to bring forward to step 5.
+     - ``ngspice -b benches/review/load_gm.spice``, run 2026-12-19 at tt and 27 C, and the offset rows of ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements. The OTA now carries the PMOS quad between its loads and their cascodes. ``signoff sim signoff/cdc_frontend.toml offset --schematic --corner tt --samples 40``, run 2026-12-19, gives an unchopped offset of sigma 3.35 mV and a chopped one of sigma 64 uV. The chopped figure still misses the stretch row of 100 uV at 3 sigma, for another cause: the NMOS and PMOS cascodes after the choppers (``miss:ota:chopped_offset``).
    * - R13
      - One count at N = 32 is 18.75 fF of dC, which is 32 LSB at N = 1024. A loss the model does not carry (switch injection, ICMFB settling) of 7 fC per cycle costs 10 LSB at N = 1024 but moves the N = 32 count by only 0.31, so a count comparison in conv32 passes a circuit that fails the conversion row by ten times.
      - medium
      - conv32 also compares the integrator charge after 32 cycles, with the reference packets of any differing decisions added back, within 32 x 0.70 fC = 22.5 fC (7.5 mV differential) at several dC. Reading that charge at two cycle counts as well would separate a per-cycle loss from one-off charge such as the rst release (frontend, step 10, not written yet).
      - ``python3 benches/review/conv32_resolution.py``, run 2026-12-19 (arithmetic only, no corner).
+   * - R14
+     - An ICMFB at 3 uA settles with C_rest / gm = 11.8 pF / 37 uS = 320 ns and leaves 24 percent of the common-mode error at the end of p2 at ss and 125 C. Its loop gain is 0.078 x 38 = 3. Together 37 percent of the error stays, and the transfer bows by about 3 LSB at N = 1024, against 4.8 LSB with no ICMFB at all.
+     - high
+     - The ICMFB is sized from C_rest / gm and the feedback factor 2 Cicm / (2 Cicm + C_rest): about 130 uS and a gain over 300 for a residue under 0.05 at the worst corner, about 10 uA. The current budget closes at 54 uA with it, and icmloop runs with the real output CMFB.
+     - A schematic probe of a 1:5 folded ICMFB at 8.8 uA reached a residue of 0.004 to 0.049 at five corners ("Facts measured on this machine", ICMFB feasibility). icmloop residue at all seven corners and the sizing note's residue per corner (ota, step 5b, not written yet).
+   * - R15
+     - The input pair's tail, the planned sense point of the ICMFB, sits at 0.44 V at ff and 125 C and at 0.93 V at ss and -40 C. A PMOS pair there would need 1.61 V at ss and -40 C, an LVT NMOS pair leaves its tail 15 mV at ff and 125 C, and a native pair cannot pull the far plates below 0.7 V at ss and -40 C.
+     - high
+     - PMOS devices at vcmi sense the mean of the summing nodes directly, biased like the main pair, and fold into an output stage that swings 0.3 to 0.9 V. Two common-source devices against a scaled replica give twice the transconductance of a differential-difference pair for the current.
+     - The OTA's tail node sits at 0.45 V at ff_hot and 0.92 V at ss_cold on the schematic (headroom bench, ``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``), as the finding assumed. Headroom bench on the ICMFB devices and icmloop far-plate range at ss_cold and ff_hot (ota, step 5b, not written yet).
+   * - R16
+     - Extra common-mode poles at three times the crossing cap the phase margin near 53 degrees, two times atan(1/3) being 37 degrees, under the 55 of the specification. At ff and -40 C the control-node pole (two 27/2 um loads at 154 fF each and a 0.75 to 1.5 uA diode) lands at 5 to 9 MHz against an 8.2 MHz differential crossing.
+     - medium
+     - The common-mode crossing is held near 1.5 MHz at ff and -40 C, each extra pole at least five times above it, and the sizing note prints both at every corner.
+     - Each sensing native sits over a native diode of its own current, which halves gm_n. The sizing note puts the common-mode crossing at 0.71 to 1.23 MHz and its extra poles 6.0 times above it or more (control node at ff_hot), and ``kirlo.design.sizing`` refuses a sizing whose poles fall under five times. cmloop crosses at 0.58 to 0.96 MHz with 83.8 to 90.2 degrees at all seven corners (``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``). ``tests/test_ota.py::test_common_mode_loop_against_cmloop`` holds the note's gain at 100 kHz against the bench within 1.5 dB at ff_cold.
+   * - R17
+     - With Rz = 16.1 kOhm the nulling zero sits on the output pole and gives about 30 degrees of lead at the crossing whatever Cc is. A three-pole model gives 56 to 65 degrees with Cc halved at tt, ff_cold and ss_hot, so the planted fault would pass the 55 degree row.
+     - medium
+     - The plan no longer claims the fault fails. The sizing note predicts the fault's margin with the zero included, and signoff measures it. The design is not weakened to catch it, and a fault that passes stays on the pending list as a miss with its measured margin.
+     - The sizing note's three-pole model, with Rz = 11.1 kOhm for this OTA, predicts 64.6 to 79.6 degrees with Cc halved (least at ff_hot) against 81.8 to 97.6 degrees as sized (``python -m kirlo.design.sizing``, run 2026-12-19), so the fault is expected to pass the row. ``tests/test_sizing.py::test_phase_margin_model_by_hand`` holds the model against a hand case. The comp_cap_halved [[fault]] entry (ota, step 6, not added yet).
    * - R18
      - An OTA bench that returns each output to the opposite input through a DC level shift also returns the output common mode to the input common mode. Through the tail's output conductance that is a positive loop, and in a schematic probe with the CMFB range at plus and minus 25 percent the operating point latched with both outputs at vdda and the input pair starved, at tt and ss at -40 C, ss at 125 C and ff at -40 C. The converter has no such path, because Cint blocks DC and the ICMFB holds the input common mode.
      - medium
      - The OTA benches feed back only the differential output and hold the input common mode at vcmi. The CMFB's range is at least plus and minus 50 percent of the load current, because plus and minus 25 percent left the output common mode 93 mV low at ff and 125 C in the same probe.
-     - loopgain and headroom at all seven corners, printing the output and first-stage common modes (ota, step 5, not written yet).
+     - The benches feed back only the differential output and hold vcmi with ideal sources. loopgain prints an output common mode of 0.564 to 0.646 V and a first-stage common mode of 0.497 to 0.632 V at the seven corners (``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``), with no latch. The CMFB's PMOS source is three sensing tails, so the control current spans plus and minus 50 percent of its rest value by construction (``kirlo.design.sizing.SENSE_SOURCE``).
    * - R19
      - The far plates of Cicm carry the whole common-mode charge of the packet. A full-span packet of 0.3 pC on two 500 fF plates needs 0.3 V, the whole 0.3 to 0.9 V that a folded output swings, and at the low-capacitance corner (440 fF) it needs 0.341 V, so the amplifier stops 41 mV short every cycle. 36 fC stays uncorrected, ``sense`` throws 17 fC away at each reset, and the transfer compresses by about 24 LSB at each end of the span. A 3 mV offset alone costs about 7 LSB there at tt. The sizing also counted only the selected trim units on ``sense`` (5.5 pF), while the top plate of every unit is there, about 6.7 pF.
      - high

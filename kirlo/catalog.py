@@ -7,6 +7,7 @@ from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, Mi
 from kirlo.circuits.caps import cap_array
 from kirlo.circuits.chopper import chopper
 from kirlo.circuits.mirror import cascode_mirror, mirror
+from kirlo.circuits.ota import ota
 from kirlo.circuits.pair import pair
 from kirlo.circuits.ring import ring
 from kirlo.layout.caps import cap_array_layout
@@ -64,7 +65,21 @@ CELLS = _entries(
 )
 
 
+# blocks whose parameters come from the sizing of the default sensor; no layout yet
+BLOCKS = {"ota": ota}
+
+
+def block_params(name, sensor=None):
+    from kirlo.design import sizing
+
+    if name == "ota":
+        return sizing.ota_params(sizing.size(sensor))
+    raise KeyError(name)
+
+
 def circuit(name):
+    if name in BLOCKS:
+        return BLOCKS[name](name, block_params(name))
     entry = CELLS[name]
     return entry.circuit(name, entry.params)
 

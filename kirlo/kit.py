@@ -93,6 +93,9 @@ def run(deck, folder):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # HSPICE compatibility makes BSIM4 bin a multi-finger device on its finger width, as the kit's
+    # spinit asks; without it a 4 x 2 um pfet bins as 8 um wide and carries 40 percent less current
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
     path = folder / "deck.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)

@@ -6,7 +6,7 @@ because the combined model library rejects SI-suffixed sizes.
 
 import io
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from kirlo.tech import DEVICES
 
@@ -42,6 +42,24 @@ class Circuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+
+    def place(self, sub, prefix, nets):
+        """Add the devices of circuit `sub`, named prefix_NAME, with its ports wired to `nets` and its inner
+        nets renamed prefix_NET."""
+        missing = [port for port in sub.ports if port not in nets]
+        if missing:
+            raise ValueError(f"{sub.name}: no net for port {', '.join(missing)}")
+
+        def net(name):
+            return nets[name] if name in sub.ports else f"{prefix}_{name}"
+
+        for device in sub.devices:
+            if isinstance(device, Mim):
+                self.devices.append(replace(device, name=f"{prefix}_{device.name}", top=net(device.top),
+                                            bottom=net(device.bottom)))
+            else:
+                pins = {pin: net(value) for pin, value in device.pins.items()}
+                self.devices.append(replace(device, name=f"{prefix}_{device.name}", pins=pins))
 
     def nets(self):
         found = list(self.ports)

@@ -315,3 +315,83 @@ def load_sensor(path):
                 ([f"missing keys {', '.join(missing)}"] if missing else [])
         raise ParamError(f"{path}: " + "; ".join(parts))
     return SensorParams(**data)
+
+
+# OTA
+
+def _kind(name, params, device):
+    _require(params.device == device, f"{name} device", params.device, device)
+
+
+def _family(name, params, reference):
+    """Same length and finger width as the device it mirrors, so the current ratio is the finger ratio."""
+    same = (abs(params.l - reference.l) < 1e-9 and abs(params.finger_w - reference.finger_w) < 1e-9
+            and params.device == reference.device)
+    _require(same, name, f"{params.device} {params.w:g}/{params.l:g} in {params.fingers} fingers", 
+             f"{reference.device} at L = {reference.l:g} um in {reference.finger_w:g} um fingers, "
+             "as the device it mirrors")
+
+
+@dataclass(frozen=True)
+class OtaParams:
+    pair: PairParams                    # input pair, its well on the tail
+    tail: MirrorParams                  # PMOS bias diode (reference) and the tail (output), gates on vbp
+    reference: CascodeMirrorParams      # ibias diode under its cascode, and the cascoded sink that feeds the PMOS diode
+    sinks: PairParams                   # folding sinks on the NMOS reference
+    ncas: MosParams                     # NMOS cascode, each side
+    pcas: MosParams                     # PMOS cascode, each side
+    loads: PairParams                   # first-stage PMOS loads on the CMFB control
+    second: PairParams                  # second-stage NMOS
+    second_loads: PairParams            # second-stage PMOS loads on vbp
+    chop_input: ChopperParams
+    chop_fold: ChopperParams
+    chop_load: ChopperParams
+    nulling: MosParams                  # native in triode, gate on vdda
+    cc_units: int                       # MIM units of Cc on each side
+    cc_unit: float                      # capm side of one unit, um
+    sense: MosParams                    # CMFB sensing device, native, two against each output
+    sense_diode: MosParams              # native diode under each sensing device, halving its gm/Id
+    sense_tail: MosParams               # NMOS tail of each sensing pair
+    sense_source: MosParams             # PMOS source into the vcmo-side drains, on vbp
+    sense_cascode: MosParams            # PMOS cascode that holds those drains near vdda
+    sense_mirror: MirrorParams          # NMOS 1:1 from the cascode onto the control diode
+    control: MosParams                  # CMFB control diode, mirrored onto the loads
+    control_cascode: MosParams          # its cascode, a copy of the loads' cascode
+    bias_sink: MosParams                # NMOS sink under the vbpc stack
+    ncas_bias: MosParams                # diode that sets vbnc, a copy of the NMOS cascode
+    ncas_foot: MosParams                # under it, gate on vbnc, sets the folding nodes' level
+    pcas_bias: MosParams                # diode that sets vbpc, a copy of the PMOS cascode
+    pcas_foot: MosParams                # above it, gate on vbpc, sets the loads' drain level
+    pmos_source: MosParams              # PMOS source that feeds the vbnc diode
+    startup: MosParams                  # lifts vbnc while the bias has no current
+
+    def __post_init__(self):
+        n, p, native = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
+        for name, device in (("pair", p), ("tail", p), ("reference", n), ("sinks", n), ("ncas", n), ("pcas", p),
+                             ("loads", p), ("second", n), ("second_loads", p), ("chop_input", n),
+                             ("chop_fold", n), ("chop_load", p), ("nulling", native), ("sense", native), ("sense_diode", native),
+                             ("sense_tail", n), ("sense_source", p), ("sense_cascode", p), ("sense_mirror", n),
+                             ("control", p), ("control_cascode", p),
+                             ("bias_sink", n), ("ncas_bias", n), ("ncas_foot", n), ("pcas_bias", p),
+                             ("pcas_foot", p), ("pmos_source", p), ("startup", n)):
+            _kind(name, getattr(self, name), device)
+        _require(isinstance(self.cc_units, int) and not isinstance(self.cc_units, bool) and 1 <= self.cc_units <= 64,
+                 "cc_units", self.cc_units, "an integer 1 to 64")
+        _require(1.0 <= self.cc_unit <= 30.0, "cc_unit", self.cc_unit, "1 to 30 um (capm width)")
+        _on_grid("cc_unit", self.cc_unit)
+
+        # current ratios are finger ratios inside each mirror family
+        nmos = self.reference.mos
+        for name in ("sinks", "sense_tail", "sense_mirror", "bias_sink"):
+            value = getattr(self, name)
+            _family(name, value if isinstance(value, MosParams) else value.mos, nmos)
+        pmos = self.tail.mos
+        for name in ("second_loads", "pmos_source", "sense_source"):
+            value = getattr(self, name)
+            _family(name, value if isinstance(value, MosParams) else value.mos, pmos)
+        _family("control", self.control, self.loads.mos)
+
+    @property
+    def cc(self):
+        """Cc of one side at cap_nom, F."""
+        return self.cc_units * 2e-15 * (self.cc_unit + 0.15) ** 2

@@ -12,7 +12,10 @@ def test_hdl21_is_installed():
     assert hdl21_available(), "the venv lacks hdl21 or sky130-hdl21; run make"
 
 
-@pytest.mark.parametrize("name", sorted(catalog.CELLS))
+NETLISTED = sorted(catalog.CELLS) + sorted(catalog.BLOCKS)
+
+
+@pytest.mark.parametrize("name", NETLISTED)
 def test_both_paths_agree(name):
     circuit = catalog.circuit(name)
     ports_h, devices_h = read_devices(hdl21_spice(circuit))
@@ -22,7 +25,7 @@ def test_both_paths_agree(name):
     assert len(devices_h) == len(circuit.devices)
 
 
-@pytest.mark.parametrize("name", sorted(catalog.CELLS))
+@pytest.mark.parametrize("name", NETLISTED)
 def test_committed_netlist_is_the_generated_one(name):
     text, route = write_spice(catalog.circuit(name))
     assert route == "hdl21"

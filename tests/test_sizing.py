@@ -126,7 +126,6 @@ def test_tail_headroom_against_one_device(design, tmp_path):
     found_tail = device_point(tmp_path, tail.kind, "ss_cold", tail.width, tail.length, tail.current)
     expected = 1.2 - 0.25 - found_pair["vgs"] - found_tail["vdsat"]
     rows = dict(design.headroom["ss_cold"])
-    # the tables hold one 5 um finger; the drawn devices have several, about 10 mV apart in Vgs
     assert rows["tail"] == pytest.approx(expected, abs=0.02)
 
 
@@ -202,7 +201,7 @@ def test_sized_loop_with_switched_icmfb(design):
 
 
 def test_nulling_resistor_against_one_device(design, tmp_path):
-    """The zero sits on the output pole: Rz = (1 + CL / Cc) / gm2, here (1 + 2.30 pF / 1.6 pF) / 163 uS = 15 kOhm."""
+    """The zero sits on the output pole: Rz = (1 + CL / Cc) / gm2, here (1 + 2.30 pF / 1.6 pF) / 220 uS = 11 kOhm."""
     second = design.devices["second"]
     found = device_point(tmp_path, second.kind, "tt", second.width, second.length, second.current)
     assert design.nulling == pytest.approx((1 + 2.30e-12 / design.cc) / found["gm"], rel=0.03)
@@ -210,9 +209,9 @@ def test_nulling_resistor_against_one_device(design, tmp_path):
 
 def test_slope_over_slew_rate_by_hand(design):
     # ss_hot: the tail's 8 uA into Cc at the cap-high corner, 8 uA / (1.6 pF x 2.23 / 2) = 4.48 V/us, is slower than
-    # the second stage's 11.5 uA into 2.30 pF = 5 V/us; the step's initial slope is step / tau
+    # the second stage's 12 uA into 2.30 pF = 5.2 V/us; the step's initial slope is step / tau
     tail_rate = 8e-6 / (1.6e-12 * 2.23 / 2)
-    assert tail_rate < 11.5e-6 / 2.30e-12
+    assert tail_rate < 12e-6 / 2.30e-12
     st = design.settling["ss_hot"]
     assert st["slope"] == pytest.approx(design.step / st["tau"] / tail_rate, rel=1e-3)
     assert st["slope"] == pytest.approx(0.221, abs=0.005)
@@ -231,9 +230,8 @@ def test_pair_headroom_against_one_device(design, tmp_path):
     source = 0.25 + found_pair["vgs"]
     fold = found_sink["vdsat"] + sz.BIAS_MARGIN
     rows = dict(design.headroom["ff_hot"])
-    # The tables hold one 5 um finger. The pair's eight fingers sit 20 mV higher in Vsg at ff_hot, so the
-    # simulated headroom is 118 mV against the note's 97 mV; a sign error on Vdsat moves it by 200 mV.
-    assert rows["pair"] == pytest.approx(source - fold - found_pair["vdsat"], abs=0.03)
+    # the run and the tables agree within a few mV; a sign error on Vdsat moves the figure by 200 mV
+    assert rows["pair"] == pytest.approx(source - fold - found_pair["vdsat"], abs=0.02)
 
 
 def edited(design, **changes):
@@ -261,6 +259,7 @@ def every_corner(values, corner, value):
     ("headroom", 0.0501, 0.0499, "headroom"),
     ("dnl", 0.499, 0.501, "trim DNL"),
     ("slope", 0.99, 1.0, "slews"),
+    ("spacing", 5.01, 4.99, "CMFB control pole"),
 ])
 def test_budgets_just_past_their_limits(design, name, inside, past, text):
     def apply(value):
@@ -275,6 +274,10 @@ def test_budgets_just_past_their_limits(design, name, inside, past, text):
             return edited(design, headroom=every_corner(design.headroom, "ff_hot", rows))
         if name == "dnl":
             return edited(design, trim_dnl=value)
+        if name == "spacing":
+            common = {**design.common["ff_cold"]}
+            common["ratios"] = {**common["ratios"], "control": value}
+            return edited(design, common=every_corner(design.common, "ff_cold", common))
         settling = {**design.settling["ss_hot"], "slope": value}
         return edited(design, settling=every_corner(design.settling, "ss_hot", settling))
 
@@ -294,3 +297,25 @@ def test_command_line_refuses_a_bad_sensor(sensor, text, capsys):
     result = subprocess.run([sys.executable, "-m", "kirlo.design.sizing", "--sensor", sensor], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 1 and text in result.stderr and result.stdout == ""
+
+
+def test_phase_margin_model_by_hand():
+    # crossing of 1 MHz on Cc = 1 pF and the output pole at 1 MHz into 1 pF, the zero and the third pole far off:
+    # |T| = 1 where (1 MHz / f) / sqrt(1 + (f / 1 MHz)^2) = 1, f = 0.786 MHz, so the margin is 90 - 38.2 degrees
+    gm1 = gm2 = 2 * math.pi * 1e6 * 1e-12
+    margin = sz.phase_margin(gm1, gm2, 1e-12, 1e-12, 1e-21, 1 / gm2 * (1 + 1e-9))
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.78615)), abs=0.05)
+    # a zero on the output pole cancels it, and the margin returns to 90 degrees less the far third pole
+    cancelled = sz.phase_margin(gm1, gm2, 1e-12, 1e-12, 1e-21, 2 / gm2)
+    assert cancelled == pytest.approx(90, abs=0.5)
+
+
+def test_common_mode_crossing_by_hand(design):
+    # tt: each native and its diode at 0.25 uA in series give gm_n / 2 per device, 4 times onto each load,
+    # integrated on Cc: (4 gm_n / 2) / (2 pi 1.6 pF)
+    sense, diode = design.devices["sense"], design.devices["sense_diode"]
+    gm_sense = sense.at("tt", "gm_id") * 0.25e-6
+    gm_diode = diode.at("tt", "gm_id") * 0.25e-6
+    transconductance = 4 / (1 / gm_sense + 1 / gm_diode)
+    assert design.common["tt"]["crossing"] == pytest.approx(transconductance / (2 * math.pi * 1.6e-12), rel=1e-6)
+    assert 0.5e6 < design.common["tt"]["crossing"] < 1.5e6

@@ -47,40 +47,67 @@ WIRING = 100e-15                 # per side, allowance for the output wiring
 CC_SHARE = 0.7                   # Cc over the load in p2
 CURRENT_LIMIT = 60e-6            # OTA plus comparator, the specification's limit
 LEAST_HEADROOM = 0.05
-BIAS_MARGIN = 0.10               # Vds - Vdsat that the bias gives the folding sinks and PMOS loads
+BIAS_MARGIN = 0.10               # Vds - Vdsat that the bias gives the folding sinks
+LOAD_MARGIN = 0.075              # and the PMOS loads, whose foot is sized for the vbpc branch's own headroom
 ICMFB_OFFSET = 3e-3              # replica offset the ICMFB capacitors must absorb (design review R11)
 LADDER_PARASITIC = 8e-15         # most parasitic capacitance allowed on a C-2C inner node (design review R5)
 TRIM_DNL = 0.5                   # the specification's limit, in trim LSB
 FAR_PLATE_SWING = 0.2            # far-plate step for the full-span common-mode charge at cap_nom (R19)
 CC_STEP = 50e-15
-FINGER = 5.0                     # um, finger width of the input pair
+
+# gate oxide (F/um2, from toxe of 4.2 nm and 11.6 nm) and gate overlap (F/um) of the kit's devices
+OXIDE = {"nfet_01v8_lvt": (8.2e-15, 0.24e-15), "pfet_01v8_lvt": (8.2e-15, 0.02e-15),
+         "nfet_03v3_nvt": (3.0e-15, 0.24e-15)}
+DRAIN_CAPACITANCE = 1.0e-15      # F/um of drain width, junction and overlap together
+FIRST_NODE = 30e-15              # first-stage output besides the second stage's gate: cascode drains, Rz, wiring
+MIDBAND = 100e3                  # Hz, where the CMFB loop gain is compared with the bench
+POLE_SPACING = 5.0               # each extra pole of the CMFB loop over its crossing (design review R16)
 
 # MIM area capacitance over its nominal, at the capacitance corners (kit parameters)
 CAP_FACTOR = {"high": 2.23 / 2.0, "low": 1.78 / 2.0, None: 1.0}
 
 # current budget: branch, current in A (choices; tail and second stage are sized)
-BIAS = 3e-6
-CMFB = 3e-6
+IBIAS = 1e-6                     # reference current sunk into the block
+BIAS = 3e-6                      # vbp, vbnc and vbpc branches from vdda
+SENSE_TAIL = 0.5e-6              # each CMFB sensing pair
+SENSE_SOURCE = 3 * SENSE_TAIL    # into the vcmo-side drains: the control diode then spans +-50 percent
+CMFB = SENSE_SOURCE + SENSE_TAIL + (SENSE_SOURCE - SENSE_TAIL)
 ICMFB = 3e-6
 COMPARATOR = 1e-6                # average at 1 MHz, dynamic
-CURRENT_STEP = 0.5e-6
+TAIL_STEP = 4e-6                 # keeps the loads a whole number of two-finger units on each side
+SECOND_STEP = 2e-6
 VDSAT = 0.15                     # largest Vdsat of a current source or cascode at any corner
 PAIR_GM_ID = 15.0                # input pair at tt
 SECOND_GM_ID = 16.0              # second stage at the fastest corner
 
+# mirror families, so that every current ratio is a finger ratio: finger width (um), current per finger (A)
+NMOS_FINGER = (0.5, 0.125e-6)    # L = 4 um: sinks and every NMOS source from ibias
+PMOS_FINGER = (4.0, 0.25e-6)     # L = 4 um: PMOS diode, tail and second-stage loads on vbp
+LOAD_FINGER = (1.0, 0.5e-6)      # L = 2 um: first-stage loads and the CMFB control diode
+PAIR_FINGER = 5.0
+CASCODE_FINGER = {"ncas": (2.0, 0.25e-6), "pcas": (4.0, 0.5e-6), "sense_cascode": (4.0, 0.5e-6),
+                  "control_cascode": (4.0, 0.5e-6)}
+SECOND_FINGER = 2.0
+NATIVE_FINGER = 0.42
+
 # devices: name, kit device, length
 OTA_DEVICES = [
-    ("tail", "pfet_01v8_lvt", 1.0),
+    ("tail", "pfet_01v8_lvt", 4.0),
     ("pair", "pfet_01v8_lvt", 1.0),
-    ("sink", "nfet_01v8_lvt", 2.0),
-    ("ncas", "nfet_01v8_lvt", 0.5),
-    ("pcas", "pfet_01v8_lvt", 0.5),
+    ("sink", "nfet_01v8_lvt", 4.0),
+    ("ncas", "nfet_01v8_lvt", 2.0),
+    ("pcas", "pfet_01v8_lvt", 2.0),
     ("load", "pfet_01v8_lvt", 2.0),
     ("second", "nfet_01v8_lvt", 0.5),
-    ("second_load", "pfet_01v8_lvt", 1.0),
-    ("cmfb_pair", "nfet_03v3_nvt", 0.9),
-    ("cmfb_sink", "nfet_01v8_lvt", 2.0),
-    ("cmfb_load", "pfet_01v8_lvt", 1.0),
+    ("second_load", "pfet_01v8_lvt", 4.0),
+    ("sense", "nfet_03v3_nvt", 0.9),
+    ("sense_diode", "nfet_03v3_nvt", 0.7),
+    ("sense_tail", "nfet_01v8_lvt", 4.0),
+    ("control", "pfet_01v8_lvt", 2.0),
+    ("sense_source", "pfet_01v8_lvt", 4.0),
+    ("sense_cascode", "pfet_01v8_lvt", 2.0),
+    ("sense_mirror", "nfet_01v8_lvt", 4.0),
+    ("control_cascode", "pfet_01v8_lvt", 2.0),
 ]
 
 
@@ -112,6 +139,11 @@ class Device:
     length: float
     current: float               # A, per device
     width: float = 0.0           # um
+    finger: float = 0.0          # um
+
+    @property
+    def fingers(self):
+        return round(self.width / self.finger)
 
     @property
     def density(self):
@@ -157,6 +189,9 @@ class Sizing:
     settling: dict = field(default_factory=dict)
     noise: dict = field(default_factory=dict)
     budget: list = field(default_factory=list)
+    common: dict = field(default_factory=dict)       # corner: CMFB crossing, mid-band gain and its extra poles
+    margin: dict = field(default_factory=dict)       # corner: (phase margin, with Cc halved), three-pole model
+    input_noise: dict = field(default_factory=dict)  # corner: thermal input-referred density, V/sqrt(Hz)
     ladder: dict = field(default_factory=dict)
     weights: list = field(default_factory=list)          # C-2C bits, LSB first, F
     weights_loaded: list = field(default_factory=list)
@@ -221,34 +256,52 @@ def modulator_params(sizing, **changes):
     return ModulatorParams(**values)
 
 
+def _finger_count(current, per_finger, multiple=1):
+    return round_up(current / per_finger, multiple)
+
+
 def size_devices(sizing):
     devices = {name: Device(name, kind, length, 0.0) for name, kind, length in OTA_DEVICES}
     pair = devices["pair"]
 
-    # Cc follows the load; the least tail in CURRENT_STEP gives gm1 = 2 pi target Cc at the slowest corner,
+    # Cc follows the load; the least tail in TAIL_STEP gives gm1 = 2 pi target Cc at the slowest corner,
     # with the pair near PAIR_GM_ID at tt in whole groups of four fingers
     cc_goal = max(round(CC_SHARE * sizing.load / CC_STEP), 1) * CC_STEP
     density = gmid.lookup(pair.kind, "tt", pair.length, "id_w", at=PAIR_GM_ID, by="gm_id")
-    tail = CURRENT_STEP
+    tail = TAIL_STEP
     while True:
         pair.current = tail / 2
-        pair.width = round_up(pair.current / density, 4 * FINGER)
+        pair.width = round_up(pair.current / density, 4 * PAIR_FINGER)
         if all(pair.at(c["name"], "gm_id") * pair.current / CAP_FACTOR[c.get("cap")]
                >= 2 * math.pi * sizing.target * cc_goal * (1 - 1e-9) for c in sizing.corners):
             break
-        tail += CURRENT_STEP
+        tail += TAIL_STEP
     sizing.tail = tail
     sizing.fold = tail / 2
-    devices["tail"].current = tail
-    devices["sink"].current = tail / 2 + sizing.fold
-    for name in ("ncas", "pcas", "load"):
-        devices[name].current = sizing.fold
-    devices["cmfb_pair"].current = CMFB / 4
-    devices["cmfb_sink"].current = CMFB / 2
-    devices["cmfb_load"].current = CMFB / 4
-    for name in ("tail", "sink", "ncas", "pcas", "load", "cmfb_pair", "cmfb_sink", "cmfb_load"):
+    pair.finger = PAIR_FINGER
+
+    # mirror families: widths are whole fingers at the family's current per finger
+    nmos_w, nmos_i = NMOS_FINGER
+    pmos_w, pmos_i = PMOS_FINGER
+    currents = {"tail": tail, "sink": tail / 2 + sizing.fold, "ncas": sizing.fold, "pcas": sizing.fold,
+                "load": sizing.fold, "sense": SENSE_TAIL / 2, "sense_diode": SENSE_TAIL / 2, "sense_tail": SENSE_TAIL,
+                "sense_source": SENSE_SOURCE, "sense_cascode": SENSE_SOURCE - SENSE_TAIL,
+                "sense_mirror": SENSE_SOURCE - SENSE_TAIL, "control": SENSE_SOURCE - SENSE_TAIL,
+                "control_cascode": SENSE_SOURCE - SENSE_TAIL}
+    for name, current in currents.items():
         device = devices[name]
-        device.width = round_up(device.current / density_for_vdsat(device.kind, device.length, sizing.corners), 0.5)
+        device.current = current
+        if name in ("sink", "sense_tail", "sense_mirror"):
+            device.finger, per = nmos_w, nmos_i
+        elif name in ("tail", "sense_source"):
+            device.finger, per = pmos_w, pmos_i
+        elif name in ("load", "control"):
+            device.finger, per = LOAD_FINGER
+        elif name in ("sense", "sense_diode"):
+            device.finger, per = NATIVE_FINGER, current
+        else:
+            device.finger, per = CASCODE_FINGER[name]
+        device.width = _finger_count(current, per, 4 if name in ("sink", "load", "sense_mirror") else 1) * device.finger
     sizing.devices = devices
 
     # Cc sets the crossing at the slowest corner, with the corner's MIM factor
@@ -267,13 +320,15 @@ def size_devices(sizing):
     density = gmid.lookup("nfet_01v8_lvt", fast["name"], 0.5, "id_w", at=SECOND_GM_ID, by="gm_id")
     need = max(POLE_RATIO * sizing.ugf[c["name"]] * 2 * math.pi * heaviest
                / gmid.lookup("nfet_01v8_lvt", c["name"], 0.5, "gm_id", at=density, by="id_w") for c in sizing.corners)
-    sizing.second = round_up(need, CURRENT_STEP)
+    sizing.second = round_up(need, SECOND_STEP)
     second = devices["second"]
     second.current = sizing.second
-    second.width = round_up(sizing.second / density, 0.5)
+    second.finger = SECOND_FINGER
+    second.width = round_up(sizing.second / density, 4 * SECOND_FINGER)
     load = devices["second_load"]
     load.current = sizing.second
-    load.width = round_up(sizing.second / density_for_vdsat(load.kind, load.length, sizing.corners), 0.5)
+    load.finger = pmos_w
+    load.width = _finger_count(sizing.second, pmos_i, 4) * pmos_w
     sizing.gm2 = {c["name"]: second.at(c["name"], "gm_id") * sizing.second for c in sizing.corners}
     sizing.pole_ratio = {c["name"]: sizing.gm2[c["name"]] / (2 * math.pi * heaviest) / sizing.ugf[c["name"]]
                          for c in sizing.corners}
@@ -293,10 +348,11 @@ def headroom(sizing):
         source = VCMI + vgs["pair"]
         fold = vdsat["sink"] + BIAS_MARGIN
         first_out = vgs["second"]
-        load_drain = VDD - vdsat["load"] - BIAS_MARGIN
-        cmfb_tail = VCMO - vgs["cmfb_pair"]
-        # PMOS cascode branches hold the native drains near vdda (design review R10)
-        cmfb_drain = VDD - vdsat["cmfb_load"] - BIAS_MARGIN
+        load_drain = VDD - vdsat["load"] - LOAD_MARGIN
+        # a PMOS source and cascode hold the vcmo-side native drains at the loads' drain level (R10)
+        sense_drain = load_drain
+        sense_tail = VCMO - vgs["sense"] - vgs["sense_diode"]
+        control = VDD - vgs["control"]
         rows = [
             ("tail", VDD - source - vdsat["tail"]),
             ("pair", source - fold - vdsat["pair"]),
@@ -306,9 +362,11 @@ def headroom(sizing):
             ("load", VDD - load_drain - vdsat["load"]),
             ("second", VCMO - SWING - vdsat["second"]),
             ("second_load", VDD - VCMO - SWING - vdsat["second_load"]),
-            ("cmfb_pair", cmfb_drain - cmfb_tail - vdsat["cmfb_pair"]),
-            ("cmfb_sink", cmfb_tail - vdsat["cmfb_sink"]),
-            ("cmfb_load", VDD - cmfb_drain - vdsat["cmfb_load"]),
+            ("sense", sense_drain - sense_tail - vgs["sense_diode"] - vdsat["sense"]),
+            ("sense_tail", sense_tail - vdsat["sense_tail"]),
+            ("sense_source", VDD - sense_drain - vdsat["sense_source"]),
+            ("sense_cascode", sense_drain - vgs["sense_mirror"] - vdsat["sense_cascode"]),
+            ("sense_mirror", control - vdsat["sense_mirror"]),
         ]
         table[name] = rows
     sizing.headroom = table
@@ -331,6 +389,90 @@ def settling_and_noise(sizing):
         sizing.noise[name] = charge / (VEXC * s.cycles)
 
 
+def gate_capacitance(device):
+    """Gate capacitance in saturation, two thirds of the channel plus both overlaps, F."""
+    oxide, overlap = OXIDE[device.kind]
+    return 2 / 3 * oxide * device.width * device.length + 2 * overlap * device.width
+
+
+def common_mode(sizing):
+    """The output CMFB loop: crossing, gain at MIDBAND and the extra poles, against the differential loop.
+
+    Both sensing pairs give gm_n between them from the vcmo-side drains, each device in series with its diode,
+    and the control diode mirrors that onto each load at the ratio of fold to control current. The Miller
+    capacitors integrate it as they do gm1.
+    """
+    d = sizing.devices
+    ratio = d["load"].current / d["control"].current
+    for c in sizing.corners:
+        name = c["name"]
+        cc = sizing.cc * CAP_FACTOR[c.get("cap")]
+        # each sensing device sits over a diode of its own current, which halves gm_n
+        sense = 1 / sum(1 / (d[key].at(name, "gm_id") * d[key].current) for key in ("sense", "sense_diode"))
+        transconductance = ratio * sense
+        crossing = transconductance / (2 * math.pi * cc)
+        gm = {key: d[key].at(name, "gm_id") * d[key].current for key in ("control", "sense_mirror", "sense_cascode")}
+        control = 2 * gate_capacitance(d["load"]) + gate_capacitance(d["control"])
+        mirror = 2 * gate_capacitance(d["sense_mirror"])
+        drains = gate_capacitance(d["sense_cascode"]) + DRAIN_CAPACITANCE * (d["sense_source"].width
+                                                                            + 2 * d["sense"].width)
+        poles = {"control": gm["control"] / (2 * math.pi * control),
+                 "mirror": gm["sense_mirror"] / (2 * math.pi * mirror),
+                 "drains": gm["sense_cascode"] / (2 * math.pi * drains)}
+        sizing.common[name] = {"crossing": crossing, "midband_db": 20 * math.log10(crossing / MIDBAND),
+                               "ratios": {key: pole / crossing for key, pole in poles.items()}}
+
+
+def phase_margin(gm1, gm2, cc, load, first, nulling):
+    """Phase margin of the Miller loop at unity feedback: dominant pole, output pole, nulling zero and the pole of
+    the nulling resistor with the first-stage node, found at the frequency where the loop gain is one."""
+    output = gm2 * cc / (2 * math.pi * (first * cc + first * load + cc * load))
+    zero = 1 / (2 * math.pi * cc * (nulling - 1 / gm2))
+    third = 1 / (2 * math.pi * nulling * first)
+
+    def gain(f):
+        return gm1 / (2 * math.pi * f * cc) * math.hypot(1, f / zero) / (math.hypot(1, f / output)
+                                                                      * math.hypot(1, f / third))
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) > 1 else (low, middle)
+    f = math.sqrt(low * high)
+    return 90 - math.degrees(math.atan(f / output)) + math.degrees(math.atan(f / zero)) \
+        - math.degrees(math.atan(f / third))
+
+
+def margins(sizing):
+    """Phase margin into the bench's 2 pF with Cc as sized and halved (design review R17)."""
+    second = sizing.devices["second"]
+    first = gate_capacitance(second) + FIRST_NODE
+    for c in sizing.corners:
+        name = c["name"]
+        cc = sizing.cc * CAP_FACTOR[c.get("cap")]
+        args = (sizing.gm1[name], sizing.gm2[name])
+        sizing.margin[name] = (phase_margin(*args, cc, BENCH_LOAD, first, sizing.nulling),
+                               phase_margin(*args, cc / 2, BENCH_LOAD, first, sizing.nulling))
+
+
+def thermal_noise(sizing):
+    """Input-referred thermal density of the first stage, both sides: the pair, the sinks and the loads.
+
+    The kit's channel noise follows 4 k T gm^2 Vdsat / Id for each device, which is about 1.2 to 1.6 times the
+    long-channel 4 k T (2/3) gm at these densities.
+    """
+    d = sizing.devices
+    for c in sizing.corners:
+        name = c["name"]
+        kelvin = c["temp"] + 273.15
+        total = 0.0
+        for key in ("pair", "sink", "load"):
+            device = d[key]
+            gm = device.at(name, "gm_id") * device.current
+            total += gm ** 2 * device.at(name, "vdsat") / device.current
+        gm1 = sizing.gm1[name]
+        sizing.input_noise[name] = math.sqrt(2 * 4 * BOLTZMANN * kelvin * total) / gm1
+
+
 def current_budget(sizing):
     sizing.budget = [
         ("reference and bias mirrors", BIAS),
@@ -350,6 +492,9 @@ def size(sensor=None, corners=None):
     size_devices(sizing)
     headroom(sizing)
     settling_and_noise(sizing)
+    common_mode(sizing)
+    margins(sizing)
+    thermal_noise(sizing)
     current_budget(sizing)
     return sizing
 
@@ -379,7 +524,8 @@ def report(sizing, source="sensors/default.toml", date=None):
         "",
         f"These figures come from `python -m kirlo.design.sizing` with `{source}`, run on {date}, "
         "using the gm/Id tables of kirlo/design/tables at the seven corners of the locked specification. "
-        "The OTA's currents are choices of the current budget, and everything else is derived.",
+        "The bias, CMFB, ICMFB and comparator currents are choices of the current budget. The tail and the "
+        "second stage are sized from the load and the crossing target, and everything else is derived.",
         "",
         "## Charge path",
         "",
@@ -423,10 +569,10 @@ def report(sizing, source="sensors/default.toml", date=None):
     ]
     lines += [f"| {branch} | {current * uA:.1f} |" for branch, current in sizing.budget]
     lines += [f"| total, against the specification's limit of {CURRENT_LIMIT * uA:g} uA | {total * uA:.1f} |", "",
-              "## OTA devices", "", "| device | kit device | W/L (um) | current (uA) | Id/W (uA/um) |",
+              "## OTA devices", "", "| device | kit device | W/L (um) in fingers | current (uA) | Id/W (uA/um) |",
               "|---|---|---|---|---|"]
     for device in sizing.devices.values():
-        lines.append(f"| {device.name} | {device.kind} | {device.width:g} / {device.length:g} | "
+        lines.append(f"| {device.name} | {device.kind} | {device.width:g} / {device.length:g} in {device.fingers} | "
                      f"{device.current * uA:.2f} | {device.density * uA:.3f} |")
     lines += ["", f"Cc is {sizing.cc * pF:.2f} pF at cap_nom and the nulling resistor {sizing.nulling / 1e3:.1f} kOhm. "
               f"The output pole is sized into {max(sizing.load, BENCH_LOAD) * pF:.2f} pF, the larger of the load in p2 "
@@ -450,18 +596,51 @@ def report(sizing, source="sensors/default.toml", date=None):
               "a gain error that the signal and reference packets share and the count does not see. "
               f"The kT/C noise is referred to dC over one conversion, against an LSB of {sizing.lsb * fF:.3f} fF.",
               "",
+              "## Output common-mode loop", "",
+              "The CMFB's sensing pairs give gm_n between them from their vcmo-side drains, each native in series "
+              "with a native diode of its own current that halves its gm/Id and doubles its linear range, and the "
+              "control diode "
+              f"mirrors that onto each first-stage load at {sizing.devices['load'].current / sizing.devices['control'].current:g} times. "
+              "The Miller capacitors integrate it as they do gm1, so the common-mode crossing is that "
+              "transconductance over 2 pi Cc. Its extra poles are the control node, loaded by the gates of both "
+              "loads, the fold mirror's input and the sensing drains; design review R16 asks each to sit five "
+              f"times above the crossing. The loop gain at {MIDBAND / 1e3:g} kHz is the figure that the cmloop "
+              "bench is held to, because the bench's crossing also carries a notch from the Miller path just "
+              "above it.", "",
+              f"| corner | crossing (MHz) | gain at {MIDBAND / 1e3:g} kHz (dB) | control node over crossing | "
+              "fold mirror over crossing | sensing drains over crossing |", "|---|---|---|---|---|---|"]
+    for c in sizing.corners:
+        n = c["name"]
+        cm = sizing.common[n]
+        ratios = cm["ratios"]
+        lines.append(f"| {n} | {cm['crossing'] * MHz:.2f} | {cm['midband_db']:.1f} | {ratios['control']:.1f} | "
+                     f"{ratios['mirror']:.1f} | {ratios['drains']:.1f} |")
+    lines += ["", "## Phase margin and noise", "",
+              "The differential loop's phase margin comes from a three-pole model into the benches' "
+              f"{BENCH_LOAD * pF:g} pF: the dominant pole, the output pole, the nulling zero with Rz = "
+              f"{sizing.nulling / 1e3:.1f} kOhm, and the pole of Rz with the first-stage node. With Cc halved, as in "
+              "the planted fault, the zero moves up with the crossing and keeps most of its lead (design review "
+              "R17). The input-referred thermal density counts the pair, the folding sinks and the loads on both "
+              "sides, each as 4 k T gm^2 Vdsat / Id, the kit's channel noise at these densities.", "",
+              "| corner | phase margin (deg) | with Cc halved (deg) | thermal noise (nV/sqrt(Hz)) |",
+              "|---|---|---|---|"]
+    for c in sizing.corners:
+        n = c["name"]
+        kept, halved = sizing.margin[n]
+        lines.append(f"| {n} | {kept:.1f} | {halved:.1f} | {sizing.input_noise[n] * 1e9:.1f} |")
+    lines += ["",
               "## Headroom", "",
-              "Least Vds - Vdsat of the saturated devices, with the folding nodes and the PMOS load drains biased "
-              f"{BIAS_MARGIN * 1e3:.0f} mV above Vdsat, the inputs at vcmi = {VCMI} V and the outputs at "
-              f"vcmo plus and minus {SWING} V.", "",
-              "| corner | least (mV) | device | tail | pair | sink | ncas | pcas | second | cmfb_pair |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "Least Vds - Vdsat of the saturated devices, with the folding nodes biased "
+              f"{BIAS_MARGIN * 1e3:.0f} mV and the PMOS load drains {LOAD_MARGIN * 1e3:.0f} mV above Vdsat, the "
+              f"inputs at vcmi = {VCMI} V and the outputs at vcmo plus and minus {SWING} V.", "",
+              "| corner | least (mV) | device | tail | pair | sink | ncas | pcas | second | sense | sense_cascode |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in sizing.corners:
         n = c["name"]
         rows = dict(sizing.headroom[n])
         device, value = least(sizing.headroom[n])
         cells = " | ".join(f"{rows[k] * 1e3:.0f}" for k in ("tail", "pair", "sink", "ncas", "pcas", "second",
-                                                           "cmfb_pair"))
+                                                           "sense", "sense_cascode"))
         lines.append(f"| {n} | {value * 1e3:.0f} | {device} | {cells} |")
     lines += ["", "## Budgets that do not close", ""]
     misses = misses_of(sizing)
@@ -488,6 +667,11 @@ def misses_of(sizing):
     if sizing.trim_dnl > TRIM_DNL:
         found.append(f"trim DNL {sizing.trim_dnl:.2f} LSB with {LADDER_PARASITIC * 1e15:.0f} fF on each C-2C "
                      f"inner node, over {TRIM_DNL}")
+    for name, cm in sizing.common.items():
+        for pole, ratio in cm["ratios"].items():
+            if ratio < POLE_SPACING:
+                found.append(f"CMFB {pole} pole {ratio:.1f} times the common-mode crossing at {name}, "
+                             f"under {POLE_SPACING:g}")
     for name, st in sizing.settling.items():
         if st["slope"] >= 1:
             found.append(f"the step slews at {name}: its initial slope is {st['slope']:.2f} times the slew rate")
@@ -525,3 +709,76 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# the OTA's typed parameters
+
+# bias diodes and their feet: (W, L, fingers), chosen on the schematic at the seven corners
+NCAS_BIAS = (8.0, 2.0, 4)
+NCAS_FOOT = (0.5, 3.0, 1)
+PCAS_BIAS = (8.0, 2.0, 2)
+PCAS_FOOT = (0.5, 2.0, 1)
+STARTUP = (0.42, 4.0, 1)
+NULLING_L = 0.9
+NULLING_SHEET = 8.9e3            # ohm a square, native in triode with its gate on vdda and 0.6 V across, tt
+CHOPPER = {"chop_input": ("nfet_01v8_lvt", 2.0, 0.35, 4), "chop_fold": ("nfet_01v8_lvt", 2.0, 0.35, 4),
+           "chop_load": ("pfet_01v8_lvt", 4.0, 0.35, 4)}
+
+
+def ota_params(sizing):
+    """The OTA's generator parameters for this sizing; a sizing whose budgets do not close is refused."""
+    from kirlo.params import (CascodeMirrorParams, ChopperParams, MirrorParams, MosParams, OtaParams,
+                              PairParams, ParamError, RingParams)
+
+    misses = misses_of(sizing)
+    if misses:
+        raise ParamError("the sizing does not close: " + "; ".join(misses))
+    d = sizing.devices
+    n_ring, p_ring = RingParams("ptap"), RingParams("ntap")
+
+    def mos(name):
+        device = d[name]
+        return MosParams(device.kind, round(device.width, 6), device.length, device.fingers)
+
+    def pair(name, ring):
+        device = d[name]
+        return PairParams(device.kind, round(device.width, 6), device.length, device.fingers, ring=ring,
+                          pattern="cc" if device.fingers >= 8 else "id")
+
+    def plain(kind, size):
+        return MosParams(kind, *size)
+
+    nmos_w, nmos_i = NMOS_FINGER
+    pmos_w, pmos_i = PMOS_FINGER
+    unit = round(IBIAS / nmos_i)
+    diode = round(IBIAS / pmos_i)
+    ncas = d["ncas"]
+    reference = CascodeMirrorParams("nfet_01v8_lvt", w=unit * nmos_w, l=d["sink"].length, fingers=unit,
+                                    w_cascode=unit * nmos_w, l_cascode=ncas.length, fingers_cascode=unit,
+                                    ratio=1, ring=n_ring, pattern="cc")
+    tail = d["tail"]
+    mirror = MirrorParams("pfet_01v8_lvt", w=diode * pmos_w, l=tail.length, fingers=diode,
+                          ratio=tail.fingers // diode, ring=p_ring, pattern="id")
+    second = d["second"]
+    nulling_w = max(round_up(NULLING_L * NULLING_SHEET / sizing.nulling, 0.01), 0.42)
+    chopper = {name: ChopperParams(kind, w, l, fingers, ring=n_ring if kind.startswith("n") else p_ring)
+               for name, (kind, w, l, fingers) in CHOPPER.items()}
+    return OtaParams(
+        pair=pair("pair", p_ring), tail=mirror, reference=reference,
+        sinks=pair("sink", n_ring), ncas=mos("ncas"), pcas=mos("pcas"), loads=pair("load", p_ring),
+        second=PairParams("nfet_01v8_lvt", round(second.width, 6), second.length, second.fingers, ring=n_ring,
+                          pattern="cc" if second.fingers >= 8 else "id"),
+        second_loads=pair("second_load", p_ring),
+        nulling=MosParams("nfet_03v3_nvt", nulling_w, NULLING_L, 1),
+        cc_units=round(sizing.cc / 100e-15), cc_unit=6.92,
+        sense=mos("sense"), sense_diode=mos("sense_diode"),
+        sense_tail=mos("sense_tail"), sense_source=mos("sense_source"), sense_cascode=mos("sense_cascode"),
+        sense_mirror=MirrorParams("nfet_01v8_lvt", round(d["sense_mirror"].width, 6), d["sense_mirror"].length,
+                                  d["sense_mirror"].fingers, ratio=1, ring=n_ring, pattern="cc"),
+        control=mos("control"), control_cascode=mos("control_cascode"),
+        bias_sink=MosParams("nfet_01v8_lvt", unit * nmos_w, d["sink"].length, unit),
+        ncas_bias=plain("nfet_01v8_lvt", NCAS_BIAS), ncas_foot=plain("nfet_01v8_lvt", NCAS_FOOT),
+        pcas_bias=plain("pfet_01v8_lvt", PCAS_BIAS), pcas_foot=plain("pfet_01v8_lvt", PCAS_FOOT),
+        pmos_source=MosParams("pfet_01v8_lvt", diode * pmos_w, tail.length, diode),
+        startup=plain("nfet_01v8_lvt", STARTUP),
+        **chopper)

@@ -45,15 +45,55 @@ Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-
 
 Each unit of `cap_array` is a cap_mim_m3_1 drawn by kirlo: a met3 bottom plate, the capm top plate and a via3 array up to a met4 square. The active units' met4 squares are joined into one mesh, the common top plate, under a grounded met5 shield, and a grounded met1 plane lies under every group whose `plane` flag is set (the C-2C section of the trim array will have none, design review R5). The units sit in a grid that is point-symmetric about its centre unit, so every group's centroid is the array's centre, and a ring of dummy units with both plates grounded surrounds them. Each bottom plate drops a met3 tab into the channel below its row, where a met2 track per group runs to that group's met3 bus. `make capreport` runs `signoff extract` on the array and writes each group's capacitance and the parasitics of the top net into `doc/cap_array.md`.
 
+## OTA
+
+The `ota` cell is the front end's chopper-stabilised two-stage OTA. `kirlo.design.sizing` derives its parameters from the sensor description and `kirlo/circuits/ota.py` builds it from the primitives' generators, so another sensor gives another OTA with no hand edit. Its netlist is `spice/ota.spice`. The layout is step 6, and until it exists `signoff run` holds the schematic to the OTA's rows.
+
+A PMOS input pair (40/1 um at 4 uA a side) folds into NMOS sinks whose drains sit near 0.2 V, and NMOS and PMOS cascodes complete the first stage. The second stage is an NMOS common-source pair with PMOS loads on a fixed bias, compensated on each side by 16 MIM units of 100 fF in series with a native nulling resistor in triode. Chopper quads of nfet_01v8_lvt sit at the inputs and at the folding nodes, and a quad of pfet_01v8_lvt sits between the PMOS loads and their cascodes, so that the loads' mismatch is chopped too (design review R12).
+
+One CMFB loop sets the common mode of both stages. Native sensing pairs compare each output with vcmo, each device over a native diode of its own current, which halves its gm/Id and doubles its linear range. Their vcmo-side drains sit near vdda on a PMOS source and cascode (design review R10), and what the pairs leave of that source is mirrored onto a cascoded control diode that drives the first-stage loads at 1:4. The source is three times a sensing tail, so the control current, and with it the load current, can move by plus and minus 50 percent (design review R18). The bias comes from ibias through cascoded NMOS mirrors and PMOS mirrors at L = 4 um, and a start-up device lifts vbnc while the bias carries no current.
+
+| pin | use |
+|---|---|
+| `inp`, `inn` | inputs, at vcmi |
+| `outp`, `outn` | outputs, at vcmo; `outp` follows `inp` |
+| `vcmo` | output common-mode level |
+| `ibias` | 1 uA sunk into the cell |
+| `chop`, `chopb` | chopper phases, straight while `chop` is high |
+| `cmfb` | CMFB control node, the control diode's gate |
+| `cmfb_load` | gates of the first-stage loads; joined to `cmfb` outside the cell, so that a bench can open the loop there |
+| `vdda`, `vss` | supply and ground |
+
+Every bench closes the loop through the differential output only, with a feedback factor of 1 and 2 pF on each output, and holds the input common mode at vcmi (design review R2, R18). The figures below are from `signoff sim signoff/cdc_frontend.toml BENCH --schematic` on 2026-12-19, over the seven corners, or over 40 mismatch samples at tt for psrr and offset.
+
+| bench | figure | least | greatest |
+|---|---|---|---|
+| loopgain | DC loop gain (dB) | 95.3 (ff_hot) | 99.0 (tt) |
+| loopgain | crossing (MHz) | 5.35 (ss_hot) | 7.49 (ff_cold) |
+| loopgain | phase margin (deg) | 71.7 (ff_cold) | 94.2 (ss_cold) |
+| cmloop | common-mode crossing (MHz) | 0.58 (ss_hot) | 0.96 (ff_cold) |
+| cmloop | phase margin (deg) | 83.8 (ff_hot) | 90.2 (ss_hot) |
+| headroom | least Vds - Vdsat at rest (mV) | 55.9 (ff_cold) | 81.3 (ss_hot) |
+| headroom | output common mode at rest (V) | 0.564 (ff_hot) | 0.646 (ss_cold) |
+| headroom | OTA supply current without the ICMFB (uA) | 47.1 (ff_cold) | 47.6 (ff_hot) |
+| noise | input noise, 1 kHz to 1 MHz, choppers held (uV) | 40.4 (tt_cold) | 63.5 (ff_hot) |
+| psrr | supply rejection at 1 kHz (dB) | 74.4 | 124.9 |
+| offset | chopped offset, 3 sigma about the mean (uV) | -202 | 183 |
+| offset | unchopped offset (mV) | -7.1 | 7.1 |
+
+The chopped offset misses the stretch row of plus and minus 100 uV. What the choppers leave is the mismatch of the NMOS and PMOS cascodes, which sit after the output and load choppers: a millivolt at an NMOS cascode moves the input by about 37 uV through the output conductance of the folding node. With each output 0.3 V from vcmo, the whole swing of the plan, the weak-inversion sensing pairs follow the higher output, the common mode rises at the cold corners and the second-stage loads keep only 21 mV at ss and -40 C. Both are listed in `signoff/pending`.
+
+Two facts of the kit's models shape the sizes. The kit's ngspice set-up asks for HSPICE compatibility (`set ngbehavior=hsa`), which makes BSIM4 bin a multi-finger device on its finger width, and signoff and `kirlo.kit` both run that way. Without it a 4 x 2 um pfet_01v8_lvt bins as one 8 um device and carries 40 percent less current. Mirror ratios are kept as finger ratios in each family (same L and finger width), because the kit's narrow-width behaviour makes a 0.5 um finger carry a different current per micron than a 2 um one.
+
 ## Design study
 
-The block's sizing is code that can be rerun for another sensor. `sensors/default.toml` describes the default sensor (2.0 pF nominal, 0.5 pF span, 1 MHz, N = 1024, 1.5 pF on the sense pin), and `python -m kirlo.design.sizing --sensor FILE` derives Cref, the trim unit and C-2C section, Cint, the ICMFB capacitors, the OTA's load in p2 and its crossing target, and the OTA's devices, currents and Cc from it. It prints the current budget, the headroom of every saturated device at the seven corners, the crossing at the slowest corner, the output pole against the crossing, the integrator step, the settling in p2 and the kT/C noise against the LSB. A sensor whose budgets do not close (60 uA for the OTA and comparator, say) is refused with the figures and a non-zero exit. `make sizing` writes the same note, and `doc/sizing.md` is the committed copy for the default sensor.
+The block's sizing is code that can be rerun for another sensor. `sensors/default.toml` describes the default sensor (2.0 pF nominal, 0.5 pF span, 1 MHz, N = 1024, 1.5 pF on the sense pin), and `python -m kirlo.design.sizing --sensor FILE` derives Cref, the trim unit and C-2C section, Cint, the ICMFB capacitors, the OTA's load in p2 and its crossing target, and the OTA's devices, currents and Cc from it. It prints the current budget, the headroom of every saturated device at the seven corners, the crossing at the slowest corner, the output pole against the crossing, the integrator step, the settling in p2, the kT/C noise against the LSB, the output common-mode loop's crossing against its extra poles, the phase margin with Cc as sized and halved, and the OTA's thermal noise. A sensor whose budgets do not close (60 uA for the OTA and comparator, say) is refused with the figures and a non-zero exit. `make sizing` writes the same note, and `doc/sizing.md` is the committed copy for the default sensor.
 
 | module | content |
 |---|---|
 | `kirlo/design/resolution.py` | resolution of an incremental loop of any order (10 bits first order, 19 bits second order at N = 1024), checked against brute-force simulations of ideal loops |
 | `kirlo/design/gmid.py` | gm/Id, current density, gds and Vdsat of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the seven corners, swept with ngspice into `kirlo/design/tables` (`make tables`); CI re-simulates one point of each table |
-| `kirlo/design/sizing.py` | the hand sizing and the design note |
+| `kirlo/design/sizing.py` | the hand sizing, the OTA's parameters (`ota_params`) and the design note |
 | `kirlo/design/modulator.py` | the behavioural first-order incremental loop in the charge domain: sense and summing-node capacitances, the swap, the ICMFB with finite gain and its capacitors planned or switched, finite OTA gain, the C-2C weights and the comparator offset |
 | `kirlo/kit.py` | the kit's model files of each corner, included directly for fast ngspice starts |
 
@@ -67,7 +107,7 @@ The block's sizing is code that can be rerun for another sensor. `sensors/defaul
 |---|---|
 | `kirlo/tech.py` | SKY130 layer numbers and the rule values that the drawing code uses |
 | `kirlo/params.py` | parameter classes, which refuse values outside the kit or the project's rules |
-| `kirlo/circuits/`, `kirlo/netlist.py` | netlist descriptions, and their SPICE through Hdl21 or plain |
+| `kirlo/circuits/`, `kirlo/netlist.py` | netlist descriptions of the primitives and the OTA, and their SPICE through Hdl21 or plain |
 | `kirlo/patterns.py` | placement patterns: the order of units and fingers along each row |
 | `kirlo/layout/` | devices, taps and rings, the array router, and the pair, mirror, chopper and ring generators |
 | `kirlo/views/` | LEF abstracts, and the capacitor array report |
@@ -76,6 +116,7 @@ The block's sizing is code that can be rerun for another sensor. `sensors/defaul
 | `kirlo/design/`, `sensors/` | the design study and the sensor descriptions |
 | `spice/`, `lef/` | committed views, equal to the rebuilt ones (`make update` renews them) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | the benches that `signoff run` simulates, one ngspice deck each |
 | `benches/review/` | short stand-in decks behind the design review's cases |
-| `doc/` | design review table, capacitor array report, sizing note |
+| `doc/` | design review table, capacitor array report, sizing note, sign-off time budget |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted faults in `tests/faults` |
