@@ -51,7 +51,7 @@ The `ota` cell is the front end's chopper-stabilised two-stage OTA. `kirlo.desig
 
 A PMOS input pair (40/1 um at 4 uA a side) folds into NMOS sinks whose drains sit near 0.2 V, and NMOS and PMOS cascodes complete the first stage. The second stage is an NMOS common-source pair with PMOS loads on a fixed bias, compensated on each side by 16 MIM units of 100 fF in series with a native nulling resistor in triode. Chopper quads of nfet_01v8_lvt sit at the inputs and at the folding nodes, and a quad of pfet_01v8_lvt sits between the PMOS loads and their cascodes, so that the loads' mismatch is chopped too (design review R12).
 
-One CMFB loop sets the common mode of both stages. Native sensing pairs compare each output with vcmo, each device over a native diode of its own current, which halves its gm/Id and doubles its linear range. Their vcmo-side drains sit near vdda on a PMOS source and cascode (design review R10), and what the pairs leave of that source is mirrored onto a cascoded control diode that drives the first-stage loads at 1:4. The source is three times a sensing tail, so the control current, and with it the load current, can move by plus and minus 50 percent (design review R18). The bias comes from ibias through cascoded NMOS mirrors and PMOS mirrors at L = 4 um, and a start-up device lifts vbnc while the bias carries no current.
+One CMFB loop sets the common mode of both stages. Native sensing pairs compare each output with vcmo, each device over a native diode of its own current, which halves its gm/Id and doubles its linear range. Their vcmo-side drains sit near vdda on a PMOS source and cascode (design review R10), and what the pairs leave of that source is mirrored onto a cascoded control diode that drives the first-stage loads at 1:4. The source is three times a sensing tail, so the control current, and with it the load current, can move by plus and minus 50 percent (design review R18). The bias comes from ibias through cascoded NMOS mirrors and PMOS mirrors at L = 4 um, and a start-up device lifts vbnc while the bias carries no current. The input pair, the sinks, the loads, the second stage and its loads are pairs, the bias and the CMFB's fold are mirrors, and the three quads are choppers, all from the primitives' generators. The cascodes and the CMFB's sensing devices are single devices: a cascode's mismatch is divided by its gain, and each sensing native has a diode of its own under it, which a pair's shared source cannot give.
 
 | pin | use |
 |---|---|
