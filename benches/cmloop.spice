@@ -10,7 +10,8 @@ vck chop 0 {vdd}
 vckb chopb 0 0
 vz cmfb_load cmfb dc 0 ac 1
 iz 0 cmfb_load dc 0 ac 0
-xdut inp inn outp outn vcmo ibias chop chopb cmfb cmfb_load vdda vss ota
+vhold icm vcmo 0
+xdut inp inn outp outn vcmi vcmo icm ibias chop chopb cmfb cmfb_load vdda vss ota
 cp outp 0 2p
 cn outn 0 2p
 ex ret 0 outn outp 1
@@ -23,7 +24,7 @@ let tv = -v(cmfb) / v(cmfb_load)
 alter @vz[acmag] = 0
 alter @iz[acmag] = 1
 ac dec 40 1 1e9
-let ti = -i(vz) / (1 - i(vz))
+let ti = i(vz) / (1 - i(vz))
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180 * cph(t) / pi

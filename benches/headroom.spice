@@ -9,7 +9,8 @@ vcmo vcmo 0 0.6
 vck chop 0 {vdd}
 vckb chopb 0 0
 vjoin cmfb cmfb_load 0
-xdut inp inn outp outn vcmo ibias chop chopb cmfb cmfb_load vdda vss ota
+vhold icm vcmo 0
+xdut inp inn outp outn vcmi vcmo icm ibias chop chopb cmfb cmfb_load vdda vss ota
 cp outp 0 2p
 cn outn 0 2p
 ex ret 0 outn outp 1
@@ -20,8 +21,8 @@ en inn vcmi inj 0 -0.5
 set num_threads=1
 * every device but the switches, diodes, the nulling resistors, the bias feet, the start-up device and the
 * control diode's cascode, which leaves saturation at ff and 125 C by design
-set nmos = ( ref_mr ref_mo ref_mrc ref_moc mbp sink_ma sink_mb mncp mncn second_ma second_mb mstp mstn fold_mo )
-set pmos = ( tail_mo mbns pair_ma pair_mb mpcp mpcn load_ma load_mb sload_ma sload_mb mss msc mcd )
+set nmos = ( ref_mr ref_mo ref_mrc ref_moc mbp sink_ma sink_mb mncp mncn second_ma second_mb mstp mstn fold_mo misa misb mica micb )
+set pmos = ( tail_mo mbns pair_ma pair_mb mpcp mpcn load_ma load_mb sload_ma sload_mb mss msc mcd mit icms_ma icms_mb mir mima )
 set native = ( msop msrp mson msrn )
 let least = 1e6
 let state_least = 1e6

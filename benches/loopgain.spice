@@ -8,7 +8,8 @@ vcmo vcmo 0 0.6
 vck chop 0 {vdd}
 vckb chopb 0 0
 vjoin cmfb cmfb_load 0
-xdut inp inn outp outn vcmo ibias chop chopb cmfb cmfb_load vdda vss ota
+vhold icm vcmo 0
+xdut inp inn outp outn vcmi vcmo icm ibias chop chopb cmfb cmfb_load vdda vss ota
 cp outp 0 2p
 cn outn 0 2p
 ex ret 0 outn outp 1
@@ -29,6 +30,7 @@ let tph = 180 * cph(t) / pi
 meas ac dc_gain_db find tdb at=1
 meas ac ugf_hz when tdb=0
 meas ac phase_deg find tph when tdb=0
+meas ac gain_1meg_db find tdb at=1e6
 let ugf_mhz = ugf_hz / 1e6
 let pm_deg = 180 + phase_deg
 echo ugf_mhz = $&ugf_mhz

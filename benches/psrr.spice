@@ -8,7 +8,8 @@ vcmo vcmo 0 0.6
 vck chop 0 {vdd}
 vckb chopb 0 0
 vjoin cmfb cmfb_load 0
-xdut inp inn outp outn vcmo ibias chop chopb cmfb cmfb_load vdda vss ota
+vhold icm vcmo 0
+xdut inp inn outp outn vcmi vcmo icm ibias chop chopb cmfb cmfb_load vdda vss ota
 cp outp 0 2p
 cn outn 0 2p
 ex ret 0 outn outp 1

@@ -5,7 +5,7 @@ Two reviews of the plan have been written so far, and this table is how we keep 
 Each row gives the case that would fail, how much it matters, what changed in kirlo architecture because of it, and the bench or test that will show the fault if it ever comes back.
 Rows R1 to R10 come from "Design review of the plan", rows R11 to R13 from a second review of the plan filed as issue 7, and rows R14 to R21 from the later reviews and probes in "Design review of the plan", section Later reviews.
 
-Steps 1 to 4 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads, the unit-capacitor array and the design study), and the OTA's circuit of step 5 holds its rows on the schematic, so the remaining covering benches belong to later parts.
+Steps 1 to 4 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads, the unit-capacitor array and the design study), and the OTA's circuit of step 5 with its ICMFB (step 5b) holds its rows on the schematic, so the remaining covering benches belong to later parts.
 Each such row names the part and its step, and says where it is not written yet.
 
 Findings
@@ -24,7 +24,7 @@ Findings
      - A packet lands on one summing node. If nothing holds the summing-node common mode, only 0.54 to 0.70 of the packet reaches Cint (ideal OTA, 5.5 pF on ``sense``, 3 pF Cint). The rest stays on ``sense`` and is cleared at the next reset, and because that share depends on Cx and on pad capacitance the transfer bows by 3 to 4 LSB at 10 bits.
      - high
      - An ICMFB holds both summing nodes at vcmi during p2 through two matched capacitors, so it puts no DC current into them. The behavioural model carries the node capacitances and the ICMFB's finite gain. R11 shows that these capacitors must be switched.
-     - The behavioural sweep over plus and minus 0.25 pF with and without the ICMFB (step 4): ``tests/test_modulator.py::test_transfer_without_icmfb`` fits a slope of 0.70 without it, and ``test_ideal_loop_within_half_lsb`` holds 0.5 LSB with it. ``tests/test_sizing.py::test_sized_loop_with_switched_icmfb`` runs the loop with the sized capacitors. icmloop bench for loop gain and settling inside p2 (ota, step 5, not written yet). conv32 at both ends of the span (frontend, step 10, not written yet).
+     - The behavioural sweep over plus and minus 0.25 pF with and without the ICMFB (step 4): ``tests/test_modulator.py::test_transfer_without_icmfb`` fits a slope of 0.70 without it, and ``test_ideal_loop_within_half_lsb`` holds 0.5 LSB with it. ``tests/test_sizing.py::test_sized_loop_with_switched_icmfb`` runs the loop with the sized capacitors. icmloop (``signoff run signoff/cdc_frontend.toml``, run 2026-12-19 on the schematic of ``ota``) leaves 0.019 to 0.037 of the common-mode error at the end of p2 at the seven corners, and its post runs the behavioural loop with each corner's residue: 4.2 to 7.2 LSB at the ends of the span at N = 1024, all of it gain, because ``sense`` carries residue x ``sense`` / C_T of the packet into each reset (``tests/test_modulator.py::test_icmfb_residue_gain_by_hand``; listed as ``miss:icmfb:gain_error`` against the stretch conversion row). conv32 at both ends of the span (frontend, step 10, not written yet).
    * - R2
      - An OTA bench closed in plain unity feedback sits its inputs at vcmo = 0.6 V. At ss and -40 C the pair's source would need 1.29 V, the tail gives only 2.8 to 6.9 uA, and the unity-gain frequency reads 2.5 MHz, a failure the integrator never has. At ff and 125 C the same bench would hide R3.
      - high
@@ -73,8 +73,8 @@ Findings
    * - R11
      - The ICMFB capacitors (about 0.35 pF per side, what is left of the 6 pF summing-node total) are never reset, while every p1 resets ``sense`` and the reference top plates to vcmi. If the replica regulates above vcmi, each p2 takes (5.5 + 0.3) pF times that offset from the summing nodes and only the far plates can give it back. A high-gain ICMFB therefore walks its far plates to the rail and then drops part of the packet on alternate cycles. With a 3 mV replica offset the stand-in loses 16.3 to 16.6 fC per cycle (23 to 24 LSB at N = 1024) for a dC of 0.1 pF or more in either direction, with the sign of dC.
      - high
-     - Switch the ICMFB capacitors as well. Both plates are reset in p1 (the summing side to vcmi, the far plate to a mid level) and joined in p2, so the loop can deliver its charge afresh every cycle. They are sized for the full-span packet plus the offset, and the stand-in shows 0.35 pF is too small for that. This changes the plan and the ota cell (step 5, not built yet) and the behavioural model, which now carries both forms (step 4, ``tests/test_modulator.py::test_planned_icmfb_caps_walk_with_replica_offset``). Sizing made them 500 fF per side for the packet and a 3 mV offset, and R19 raises them to 750 fF.
-     - ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements (no process corner). Later the icmloop bench with a 3 mV replica offset in both signs, printing the far-plate range and the charge per cycle (ota, step 5, not written yet), and the replica offset and far-plate range in the behavioural model (step 4, ``test_planned_icmfb_caps_walk_with_replica_offset``: 22 to 24 LSB planned, 0.77 LSB switched).
+     - Switch the ICMFB capacitors as well. Both plates are reset in p1 (the summing side to vcmi, the far plate to a mid level) and joined in p2, so the loop can deliver its charge afresh every cycle. They are sized for the full-span packet plus the offset, and the stand-in shows 0.35 pF is too small for that. This changes the plan and the ota cell, whose ICMFB output ``icm`` is held at vcmo with the far plates in p1 (step 5b), and the behavioural model, which carries both forms (step 4, ``tests/test_modulator.py::test_planned_icmfb_caps_walk_with_replica_offset``). Sizing made them 500 fF per side for the packet and a 3 mV offset, R19 raised them to 750 fF, and step 5b to 1.0 pF.
+     - ``ngspice -b benches/review/summing_node_charge.spice``, run 2026-12-19 with ideal elements (no process corner). icmloop with 3 mV of ICMFB offset of each sign (``signoff run signoff/cdc_frontend.toml``, run 2026-12-19 on the schematic of ``ota``): the switched far plates settle between 0.405 and 0.790 V at the seven corners, at least 104.7 mV inside the output's 0.3 to 0.9 V (row icmfb_far_spare), and the regulated level moves to -5.9 to 7.1 mV. Its post resets that level into ``sense`` in the behavioural loop, where it cancels under the swap (0.5 LSB, the ideal loop's, at every corner; ``tests/test_modulator.py::test_switched_icmfb_cancels_a_constant_level``). The replica offset and far-plate range in the behavioural model (step 4, ``test_planned_icmfb_caps_walk_with_replica_offset``: 22 to 24 LSB planned, 0.77 LSB switched). miss:review:icmfb_drift is dropped.
    * - R12
      - Only the inputs and the folding nodes are chopped, so the PMOS load current sources (4/2 um at 4 uA) come after the output chopper and their mismatch becomes a fixed input offset of gm_load / gm1 times their threshold difference. That ratio is 0.39 at tt and 27 C. The kit's mismatch figure for pfet_01v8_lvt gives 5.4 mV sigma for a 4/2 pair, about 6.3 mV at the input at 3 sigma, against the specification's limit of 100 uV. In the converter this offset adds in even and odd cycles alike, 1.13 fC per cycle (1.6 LSB) for 0.39 mV.
      - medium
@@ -88,33 +88,33 @@ Findings
    * - R14
      - An ICMFB at 3 uA settles with C_rest / gm = 11.8 pF / 37 uS = 320 ns and leaves 24 percent of the common-mode error at the end of p2 at ss and 125 C. Its loop gain is 0.078 x 38 = 3. Together 37 percent of the error stays, and the transfer bows by about 3 LSB at N = 1024, against 4.8 LSB with no ICMFB at all.
      - high
-     - The ICMFB is sized from C_rest / gm and the feedback factor 2 Cicm / (2 Cicm + C_rest): about 130 uS and a gain over 300 for a residue under 0.05 at the worst corner, about 10 uA. The current budget closes at 54 uA with it, and icmloop runs with the real output CMFB.
-     - A schematic probe of a 1:5 folded ICMFB at 8.8 uA reached a residue of 0.004 to 0.049 at five corners ("Facts measured on this machine", ICMFB feasibility). icmloop residue at all seven corners and the sizing note's residue per corner (ota, step 5b, not written yet).
+     - The ICMFB is sized from C_rest / gm and the feedback factor 2 Cicm / (2 Cicm + C_rest): about 130 uS and a gain over 300 for a residue under 0.05 at the worst corner, about 10 uA. The current budget closes at 54 uA with it, and icmloop runs with the real output CMFB. Built (step 5b): a 6 uA tail, two sensing devices against a replica of both, cascoded NMOS sinks and a 10 to 1 PMOS mirror, 11.5 uA and a transconductance of 235 to 323 uS; the OTA draws 52.4 to 54.2 uA with its reference, up to 1.2 uA over the plan's 54 uA with the comparator and under the specification's 60 uA.
+     - A schematic probe of a 1:5 folded ICMFB at 8.8 uA reached a residue of 0.004 to 0.049 at five corners ("Facts measured on this machine", ICMFB feasibility). icmloop (``signoff run signoff/cdc_frontend.toml``, run 2026-12-19 on the schematic of ``ota``): residue 0.019 (ss_cold) to 0.037 (ff_hot) with 3 mV of either sign, loop gain 31.2 to 43.0 dB, phase margin 75.3 to 85.8 degrees (rows icmfb_residue and icmfb_phase_margin). The sizing note gives 0.014 to 0.024 (``python -m kirlo.design.sizing``, run 2026-12-19, the amplifier's gain taken with the mirror at 0.45 V of Vsd), and ``tests/test_ota.py::test_icmfb_against_the_note`` holds the bench's residue and crossing at ss_hot within a factor of 2 of the note's (0.026 against 0.021, 4.5 against 2.8 MHz).
    * - R15
      - The input pair's tail, the planned sense point of the ICMFB, sits at 0.44 V at ff and 125 C and at 0.93 V at ss and -40 C. A PMOS pair there would need 1.61 V at ss and -40 C, an LVT NMOS pair leaves its tail 15 mV at ff and 125 C, and a native pair cannot pull the far plates below 0.7 V at ss and -40 C.
      - high
      - PMOS devices at vcmi sense the mean of the summing nodes directly, biased like the main pair, and fold into an output stage that swings 0.3 to 0.9 V. Two common-source devices against a scaled replica give twice the transconductance of a differential-difference pair for the current.
-     - The OTA's tail node sits at 0.45 V at ff_hot and 0.92 V at ss_cold on the schematic (headroom bench, ``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``), as the finding assumed. Headroom bench on the ICMFB devices and icmloop far-plate range at ss_cold and ff_hot (ota, step 5b, not written yet).
+     - The OTA's tail node sits at 0.45 V at ff_hot and 0.92 V at ss_cold on the schematic (headroom bench, ``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``), as the finding assumed. The headroom bench now lists the ICMFB's devices: the least is 82 mV (the input-side sink at ff_cold), and the sensing devices and replica keep 89 mV or more (ff_hot) (``signoff run signoff/cdc_frontend.toml``, run 2026-12-19 on the schematic of ``ota``). icmloop's settled far plates span 0.452 to 0.781 V at ss_cold and 0.405 to 0.765 V at ff_hot with 3 mV of either sign.
    * - R16
      - Extra common-mode poles at three times the crossing cap the phase margin near 53 degrees, two times atan(1/3) being 37 degrees, under the 55 of the specification. At ff and -40 C the control-node pole (two 27/2 um loads at 154 fF each and a 0.75 to 1.5 uA diode) lands at 5 to 9 MHz against an 8.2 MHz differential crossing.
      - medium
      - The common-mode crossing is held near 1.5 MHz at ff and -40 C, each extra pole at least five times above it, and the sizing note prints both at every corner.
-     - Each sensing native sits over a native diode of its own current, which halves gm_n. The sizing note puts the common-mode crossing at 0.71 to 1.23 MHz and its extra poles 6.0 times above it or more (control node at ff_hot), and ``kirlo.design.sizing`` refuses a sizing whose poles fall under five times. cmloop crosses at 0.58 to 0.96 MHz with 83.8 to 90.2 degrees at all seven corners (``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``). ``tests/test_ota.py::test_common_mode_loop_against_cmloop`` holds the note's gain at 100 kHz against the bench within 1.5 dB at ff_cold.
+     - Each sensing native sits over a native diode of its own current, which halves gm_n. The sizing note puts the common-mode crossing at 0.71 to 1.23 MHz and its extra poles 6.0 times above it or more (control node at ff_hot), and ``kirlo.design.sizing`` refuses a sizing whose poles fall under five times. cmloop crosses at 0.67 to 1.14 MHz with 68.7 to 84.6 degrees at all seven corners (``signoff run signoff/cdc_frontend.toml``, run 2026-12-19 on the schematic of ``ota``). ``tests/test_ota.py::test_common_mode_loop_against_cmloop`` holds the note's gain at 100 kHz against the bench within 1.5 dB at ff_cold.
    * - R17
      - With Rz = 16.1 kOhm the nulling zero sits on the output pole and gives about 30 degrees of lead at the crossing whatever Cc is. A three-pole model gives 56 to 65 degrees with Cc halved at tt, ff_cold and ss_hot, so the planted fault would pass the 55 degree row.
      - medium
      - The plan no longer claims the fault fails. The sizing note predicts the fault's margin with the zero included, and signoff measures it. The design is not weakened to catch it, and a fault that passes stays on the pending list as a miss with its measured margin.
-     - The sizing note's three-pole model, with Rz = 11.1 kOhm for this OTA, predicts 64.6 to 79.6 degrees with Cc halved (least at ff_hot) against 81.8 to 97.6 degrees as sized (``python -m kirlo.design.sizing``, run 2026-12-19), so the fault is expected to pass the row. ``tests/test_sizing.py::test_phase_margin_model_by_hand`` holds the model against a hand case. The comp_cap_halved [[fault]] entry (ota, step 6, not added yet).
+     - The sizing note's three-pole model, with Rz = 14.0 kOhm for this OTA, predicts 61.7 to 78.4 degrees with Cc halved (least at ff_hot) against 80.2 to 98.7 degrees as sized (``python -m kirlo.design.sizing``, run 2026-12-19), so the fault is expected to pass the row. ``tests/test_sizing.py::test_phase_margin_model_by_hand`` holds the model against a hand case. The comp_cap_halved [[fault]] entry (ota, step 6, not added yet).
    * - R18
      - An OTA bench that returns each output to the opposite input through a DC level shift also returns the output common mode to the input common mode. Through the tail's output conductance that is a positive loop, and in a schematic probe with the CMFB range at plus and minus 25 percent the operating point latched with both outputs at vdda and the input pair starved, at tt and ss at -40 C, ss at 125 C and ff at -40 C. The converter has no such path, because Cint blocks DC and the ICMFB holds the input common mode.
      - medium
      - The OTA benches feed back only the differential output and hold the input common mode at vcmi. The CMFB's range is at least plus and minus 50 percent of the load current, because plus and minus 25 percent left the output common mode 93 mV low at ff and 125 C in the same probe.
-     - The benches feed back only the differential output and hold vcmi with ideal sources. loopgain prints an output common mode of 0.564 to 0.646 V and a first-stage common mode of 0.497 to 0.632 V at the seven corners (``signoff sim signoff/cdc_frontend.toml BENCH --schematic``, run 2026-12-19 on the schematic of ``ota``), with no latch. The CMFB's PMOS source is three sensing tails, so the control current spans plus and minus 50 percent of its rest value by construction (``kirlo.design.sizing.SENSE_SOURCE``).
+     - The benches feed back only the differential output and hold vcmi with ideal sources. loopgain prints an output common mode of 0.564 to 0.646 V and a first-stage common mode of 0.478 to 0.619 V at the seven corners (``signoff run signoff/cdc_frontend.toml``, run 2026-12-19 on the schematic of ``ota``), with no latch. The CMFB's PMOS source is three sensing tails, so the control current spans plus and minus 50 percent of its rest value by construction (``kirlo.design.sizing.SENSE_SOURCE``).
    * - R19
      - The far plates of Cicm carry the whole common-mode charge of the packet. A full-span packet of 0.3 pC on two 500 fF plates needs 0.3 V, the whole 0.3 to 0.9 V that a folded output swings, and at the low-capacitance corner (440 fF) it needs 0.341 V, so the amplifier stops 41 mV short every cycle. 36 fC stays uncorrected, ``sense`` throws 17 fC away at each reset, and the transfer compresses by about 24 LSB at each end of the span. A 3 mV offset alone costs about 7 LSB there at tt. The sizing also counted only the selected trim units on ``sense`` (5.5 pF), while the top plate of every unit is there, about 6.7 pF.
      - high
-     - Cicm is sized so that the full-span common-mode charge moves the far plates by at most 0.2 V at cap_nom, 750 fF per side for the default sensor. ``sense`` counts every trim unit's top plate, and the OTA's load and crossing target follow from it. The behavioural model gets the ICMFB output's swing limit.
-     - ``python -m kirlo.design.sizing``, run 2026-12-19 (gm/Id tables at the seven corners): ``sense`` 6.70 pF with 3.20 pF of trim top plates, Cicm 750 fF, a far-plate step of 200 mV at cap_nom and 243 mV at cap_low with 3 mV of ICMFB offset, a summing node of 7.60 pF and a load of 2.30 pF per side. ``tests/test_sizing.py::test_charge_path_by_hand`` and ``test_load_by_hand`` hold these against hand values. The icmloop far-plate range at ff_cold and ff_hot with dC of plus and minus 0.25 pF and 3 mV of either sign, and the swing limit in the model (ota, step 5b, not written yet).
+     - Cicm is sized so that the full-span common-mode charge moves the far plates by at most 0.2 V at cap_nom, 750 fF per side for the default sensor. Step 5b holds the step to 0.15 V, 1.0 pF per side, which keeps the ICMFB mirror's Vsd at 0.45 V or more at the top of the swing, where its gain is least. ``sense`` counts every trim unit's top plate, and the OTA's load and crossing target follow from it. The behavioural model gets the ICMFB output's swing limit.
+     - ``python -m kirlo.design.sizing``, run 2026-12-19 (gm/Id tables at the seven corners): ``sense`` 6.70 pF with 3.20 pF of trim top plates, Cicm 1.0 pF, a far-plate step of 150 mV at cap_nom and 183 mV at cap_low with 3 mV of ICMFB offset, a summing node of 7.85 pF and a load of 2.32 pF per side. ``tests/test_sizing.py::test_charge_path_by_hand`` and ``test_load_by_hand`` hold these against hand values. icmloop with packets of dC = plus and minus 0.25 pF and 3 mV of either sign (``signoff run signoff/cdc_frontend.toml``, run 2026-12-19 on the schematic of ``ota``): the settled far plates span 0.411 to 0.790 V at ff_cold and 0.405 to 0.765 V at ff_hot, 104.7 mV or more inside 0.3 to 0.9 V at every corner (row icmfb_far_spare); in the transient they peak at 0.346 and 0.935 V. The model's swing limit: ``tests/test_modulator.py::test_far_plate_held_at_the_end_of_the_swing`` and ``test_far_plate_step_by_hand``.
    * - R20
      - The middle C-2C node steps 0.71 V from vcmo, to 1.31 V or -0.11 V, which is 0.11 V beyond a rail. A transmission-gate reset conducts there through its PMOS half, about 1 uA at ff and 125 C, and loses 12.6 fC a cycle at code 255 (18 LSB) on rising steps only. At tt the loss is 9.6 LSB at 125 C against 1.8 LSB at 27 C, so a calibration at room temperature drifts by 8 LSB.
      - medium

@@ -364,6 +364,16 @@ class OtaParams:
     pcas_foot: MosParams                # above it, gate on vbpc, sets the loads' drain level
     pmos_source: MosParams              # PMOS source that feeds the vbnc diode
     startup: MosParams                  # lifts vbnc while the bias has no current
+    icm_tail: MosParams                 # ICMFB: PMOS tail on vbp
+    icm_sense: PairParams               # PMOS devices on the two summing nodes, drains and sources together
+    icm_replica: MosParams              # PMOS at vcmi, as wide as both sensing devices
+    icm_sink_out: MosParams             # NMOS sink under the sensing drains, on the output side
+    icm_sink_in: MosParams              # NMOS sink under the replica, on the mirror's side
+    icm_cascode_out: MosParams          # NMOS cascodes on vbnc
+    icm_cascode_in: MosParams
+    icm_mirror_in: MosParams            # PMOS mirror onto the output, uncascoded so that it swings to 0.9 V,
+                                        # in the loads' fingers so that its gates load the mirror node lightly
+    icm_mirror_out: MosParams
 
     def __post_init__(self):
         n, p, native = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
@@ -373,7 +383,9 @@ class OtaParams:
                              ("sense_tail", n), ("sense_source", p), ("sense_cascode", p), ("sense_mirror", n),
                              ("control", p), ("control_cascode", p),
                              ("bias_sink", n), ("ncas_bias", n), ("ncas_foot", n), ("pcas_bias", p),
-                             ("pcas_foot", p), ("pmos_source", p), ("startup", n)):
+                             ("pcas_foot", p), ("pmos_source", p), ("startup", n), ("icm_tail", p), ("icm_sense", p),
+                             ("icm_replica", p), ("icm_sink_out", n), ("icm_sink_in", n), ("icm_cascode_out", n),
+                             ("icm_cascode_in", n), ("icm_mirror_in", p), ("icm_mirror_out", p)):
             _kind(name, getattr(self, name), device)
         _require(isinstance(self.cc_units, int) and not isinstance(self.cc_units, bool) and 1 <= self.cc_units <= 64,
                  "cc_units", self.cc_units, "an integer 1 to 64")
@@ -382,14 +394,17 @@ class OtaParams:
 
         # current ratios are finger ratios inside each mirror family
         nmos = self.reference.mos
-        for name in ("sinks", "sense_tail", "sense_mirror", "bias_sink"):
+        for name in ("sinks", "sense_tail", "sense_mirror", "bias_sink", "icm_sink_out", "icm_sink_in"):
             value = getattr(self, name)
             _family(name, value if isinstance(value, MosParams) else value.mos, nmos)
         pmos = self.tail.mos
-        for name in ("second_loads", "pmos_source", "sense_source"):
+        for name in ("second_loads", "pmos_source", "sense_source", "icm_tail"):
             value = getattr(self, name)
             _family(name, value if isinstance(value, MosParams) else value.mos, pmos)
         _family("control", self.control, self.loads.mos)
+        _family("icm_mirror_in", self.icm_mirror_in, self.loads.mos)
+        _family("icm_mirror_out", self.icm_mirror_out, self.loads.mos)
+        _family("icm_replica", self.icm_replica, self.icm_sense.mos)
 
     @property
     def cc(self):

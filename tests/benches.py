@@ -11,12 +11,12 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def deck(bench, corner, netlist=None, edit=None):
     entry = kit.corner(corner)
-    lines = (ROOT / "benches" / f"{bench}.spice").read_text().replace("{vdd}", str(entry["vdd"])).splitlines()
+    lines = (ROOT / "benches" / f"{bench}.spice").read_text().splitlines()
     body = "\n".join(lines[1:])
     if edit:
         body = edit(body)
     netlist = Path(netlist or ROOT / "spice" / "ota.spice").read_text()
-    return "\n".join([lines[0], kit.header(entry), netlist, body]) + "\n"
+    return "\n".join([lines[0], kit.header(entry), f".param vdd={entry['vdd']}", netlist, body]) + "\n"
 
 
 def run(bench, corner, folder, names, netlist=None, edit=None):

@@ -62,7 +62,7 @@ def test_entry_off_by_two_percent_fails(tmp_path):
     assert gmid.main(["--check", "--tables", str(folder)]) == 1
 
 
-@pytest.mark.parametrize("quantity", ["id_w", "gm_id", "gds_id", "gm_gds", "vdsat", "vth"])
+@pytest.mark.parametrize("quantity", ["id_w", "gm_id", "gds_id", "gm_gds", "vdsat", "vth", "gds_id_450"])
 def test_tolerance_edges(tmp_path, quantity):
     for name, factor, count in (("inside", 1.009, 0), ("past", 1.011, 1), ("low_inside", 0.991, 0),
                                 ("low_past", 0.989, 1)):
@@ -158,6 +158,13 @@ def _text_field(lines):
     return lines[:start] + [" ".join(fields)] + lines[start + 1:]
 
 
+def _negative_wide_gds(lines):
+    start = first_row(lines)
+    fields = lines[start].split()
+    fields[-1] = "-" + fields[-1]
+    return lines[:start] + [" ".join(fields)] + lines[start + 1:]
+
+
 def _no_curve(lines):
     return [line for line in lines if not line.startswith("ff_hot 2 ")]
 
@@ -180,8 +187,9 @@ def _odd_length(lines):
 @pytest.mark.parametrize("edit, message", [
     (lambda lines: lines[1:], "not a generated gm/Id table"),
     (lambda lines: [line.replace("gm_gds ", "gm_over_gds ") for line in lines], "columns are"),
-    (_short_row, "8 fields, not 9"),
+    (_short_row, "9 fields, not 10"),
     (_text_field, "not a number"),
+    (_negative_wide_gds, "gds_id_450 must be positive"),
     (_no_curve, "no curve for ff_hot L = 2"),
     (_reversed_rows, "does not rise"),
     (_odd_corner, "unknown corner 'fs'"),

@@ -109,10 +109,18 @@ def test_ladder_input_by_hand():
     ("span_pf", 0.8), ("cycles", 1), ("cycles", 1024.0), ("trim", 256), ("trim", -1), ("trim", 160.5),
     ("trim", True), ("ota_gain", 0.0), ("icmfb_loop_gain", -1.0), ("ladder_parasitic_ff", -1.0),
     ("vcmi", 1.5), ("replica_offset", math.inf), ("icmfb_switched", 1),
+    ("icmfb_residue", -0.01), ("icmfb_residue", 1.01), ("ota_residue", float("nan")), ("ota_residue", -1e-3),
+    ("icmfb_low", -0.1), ("icmfb_high", 1.3), ("icmfb_high", "0.9"),
 ])
 def test_garbled_params(field, value):
     with pytest.raises(ParamError):
         ModulatorParams(**{field: value})
+
+
+def test_far_range_the_wrong_way_round():
+    with pytest.raises(ParamError):
+        ModulatorParams(icmfb_low=0.7, icmfb_high=0.6)
+    assert ModulatorParams(icmfb_low=0.6, icmfb_high=0.6).far_range == (0.6, 0.6)
 
 
 def test_garbled_calls():
@@ -166,3 +174,53 @@ def test_finite_ota_gain_by_hand():
     result = convert(params, dc)
     assert result.charge_fc[0] == pytest.approx(3.0 * second * 1e3, rel=1e-9)
     assert result.ones[0] == 1 + (first >= 0) + (second >= 0)
+
+
+# the ICMFB's residue and swing and the OTA's residue
+
+def test_far_plate_step_by_hand():
+    # The first p2 puts the packet's whole common-mode charge on the two Cicm: the far plates step by
+    # -packet / (2 Cicm) from mid, 0.15 V for 0.3 pC on 1 pF, and a residue r leaves (1 - r) of that step.
+    dc = 0.25
+    for residue, low in ((0.0, 0.45), (0.1, 0.465)):
+        params = replace(IDEAL, icmfb_pf=1.0, cycles=2, icmfb_residue=residue)
+        packet = 1.2 * (params.nominal_pf + dc - trim_capacitance(params))
+        assert packet == pytest.approx(0.3)
+        assert convert(params, dc).far_low[0] == pytest.approx(0.6 - (1 - residue) * packet / 2) == low
+
+
+def test_far_plate_held_at_the_end_of_the_swing():
+    params = replace(IDEAL, icmfb_pf=1.0, cycles=2, icmfb_low=0.5, icmfb_high=0.7)
+    result = convert(params, 0.25)
+    assert result.far_low[0] == 0.5 and result.far_high[0] == 0.7
+    inside = convert(replace(params, icmfb_low=0.44, icmfb_high=0.76), 0.25)
+    assert inside.far_low[0] == pytest.approx(0.45) and inside.far_high[0] == pytest.approx(0.75)
+
+
+def test_icmfb_residue_gain_by_hand():
+    # The residue leaves r packet of common-mode charge on the summing nodes, r packet / C_T on each of them;
+    # sense carries sense r packet / C_T of it into the next reset, on the node that took the packet, so the
+    # gain falls by r sense / C_T, with C_T = 2 (Cint + Cicm + Cref) + sense. 0.0439 for r = 0.1.
+    residue = 0.1
+    params = replace(IDEAL, icmfb_pf=1.0, sense_pf=6.7, icmfb_residue=residue)
+    total = 2 * (3.0 + 1.0 + 0.15) + 6.7
+    result = convert(params, [-0.25, 0.25])
+    gain = (result.estimate_pf[1] - result.estimate_pf[0]) / 0.5
+    assert gain - 1 == pytest.approx(-residue * 6.7 / total, rel=0.05)
+
+
+def test_ota_residue_leaves_no_gain_error():
+    # The OTA's residue follows the step, and the steps of a conversion add up to its bounded final state.
+    params = replace(IDEAL, icmfb_pf=1.0, sense_pf=6.7, ota_residue=0.1)
+    assert worst_error(params, 21) <= 1.0
+    # and it adds nothing to the ICMFB's residue, however small it is
+    icmfb = replace(params, ota_residue=0.0, icmfb_residue=0.1)
+    for small in (1e-6, 1e-3):
+        both = replace(icmfb, ota_residue=small)
+        assert error_lsb(both, [-0.25, 0.25]) == pytest.approx(error_lsb(icmfb, [-0.25, 0.25]), abs=0.5)
+
+
+def test_switched_icmfb_cancels_a_constant_level():
+    # A regulated level off vcmi is reset into sense at alternating sign under the swap.
+    for level in (-6e-3, 6e-3):
+        assert worst_error(replace(IDEAL, icmfb_pf=1.0, sense_pf=6.7, replica_offset=level), 21) <= 0.5 + 1e-9

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import replace
 
@@ -6,8 +7,10 @@ import pytest
 from kirlo import catalog, kit
 from kirlo.circuits.ota import PORTS, ota
 from kirlo.design import sizing as sz
+from kirlo.design.modulator import worst_error
 from kirlo.netlist import Mim, Mos
 from kirlo.params import MosParams, PairParams, ParamError, RingParams
+from kirlo.views.capreport import mim_farads
 
 import benches
 
@@ -34,14 +37,20 @@ def test_ports(circuit):
 
 
 def test_currents_are_finger_ratios(params, design):
-    # ibias of 1 uA sets everything: 8 uA of tail, 8 uA in each sink, 4 uA in each load, 12 uA a side in the
+    # ibias of 1 uA sets everything: 8 uA of tail, 8 uA in each sink, 4 uA in each load, 9 uA a side in the
     # second stage, each at its family's current per finger
     assert params.reference.fingers == 8 and params.sinks.fingers == 64
     assert params.tail.fingers * params.tail.ratio == 32 and params.tail.fingers == 4
-    assert params.second_loads.fingers == 48
+    assert params.second_loads.fingers == 36
+    # ICMFB: 6 uA of tail at 0.25 uA a finger, sinks of 8 and 3.5 uA at 0.125 uA, the mirror 10 fingers to 1 at
+    # 0.5 uA, and the replica twice one sensing device
+    assert params.icm_tail.fingers == 24 and params.icm_tail.l == 4.0
+    assert (params.icm_sink_out.fingers, params.icm_sink_in.fingers) == (64, 28)
+    assert (params.icm_mirror_out.fingers, params.icm_mirror_in.fingers) == (10, 1)
+    assert params.icm_replica.w == 2 * params.icm_sense.w and params.icm_replica.l == params.icm_sense.l
     assert params.loads.fingers == 8 and params.control.fingers == 2
     assert params.cc_units == 16 and params.cc == pytest.approx(1.6e-12, rel=1e-3)
-    assert design.tail == pytest.approx(8e-6) and design.second == pytest.approx(12e-6)
+    assert design.tail == pytest.approx(8e-6) and design.second == pytest.approx(9e-6)
 
 
 def test_every_device_on_a_known_net(circuit):
@@ -79,6 +88,26 @@ def test_mirror_family_mismatch_fails(params):
         replace(params, control=MosParams("pfet_01v8_lvt", 2, 1, 2))
 
 
+@pytest.mark.parametrize("name, changed", [
+    ("icm_sink_out", dict(w=64, fingers=64)),       # 1 um fingers against the reference's 0.5 um
+    ("icm_sink_in", dict(l=2.0)),
+    ("icm_tail", dict(w=48, fingers=24)),           # 2 um fingers against the tail's 4 um
+    ("icm_mirror_out", dict(l=4.0)),
+    ("icm_mirror_in", dict(w=2, fingers=1)),
+    ("icm_replica", dict(w=40, fingers=8)),         # 5 um fingers against the sensing devices' 2.5 um
+])
+def test_icmfb_family_mismatch_fails(params, name, changed):
+    with pytest.raises(ParamError, match="as the device it mirrors"):
+        replace(params, **{name: replace(getattr(params, name), **changed)})
+
+
+def test_icmfb_wrong_device_kind_fails(params):
+    with pytest.raises(ParamError):
+        replace(params, icm_replica=MosParams("nfet_01v8_lvt", 40, 1, 16))
+    with pytest.raises(ParamError):
+        replace(params, icm_sink_out=MosParams("pfet_01v8_lvt", 32, 4, 64))
+
+
 def test_wrong_device_kind_fails(params):
     with pytest.raises(ParamError, match="pair device"):
         replace(params, pair=PairParams("nfet_01v8_lvt", 40, 1, 8, ring=RingParams("ptap")))
@@ -109,9 +138,12 @@ def test_headroom_bench_lists_every_saturated_device(circuit):
 # the note against the benches, each at one corner
 
 def test_crossing_against_loopgain(design, tmp_path):
-    found = benches.run("loopgain", "ss_hot", tmp_path, ["ugf_mhz"])
-    # 5.01 MHz in the note, 5.3 MHz on the schematic: the nulling zero lifts the loop a little near the crossing
-    assert found["ugf_mhz"] * 1e6 == pytest.approx(design.ugf["ss_hot"], rel=0.15)
+    found = benches.run("loopgain", "ss_hot", tmp_path, ["gain_1meg_db", "ugf_mhz"])
+    # gm1 / (2 pi Cc) is 5.01 MHz in the note, so the integrator's gain at 1 MHz is 14.0 dB; the schematic gives
+    # 13.5 dB there. It crosses higher, at 6.0 MHz with 97 degrees of margin: the nulling zero's lead outweighs
+    # the output pole there and lifts the loop near the crossing.
+    assert found["gain_1meg_db"] == pytest.approx(20 * math.log10(design.ugf["ss_hot"] / 1e6), abs=1.0)
+    assert found["ugf_mhz"] * 1e6 >= design.ugf["ss_hot"]
 
 
 def test_common_mode_loop_against_cmloop(design, tmp_path):
@@ -132,9 +164,52 @@ def test_pair_headroom_against_the_note(design, tmp_path):
     assert found["hr0_pair_ma"] * 1e-3 == pytest.approx(dict(design.headroom["ff_hot"])["pair"], abs=0.02)
 
 
+def test_icmfb_against_the_note(design, tmp_path):
+    found = benches.run("icmloop", "ss_hot", tmp_path, ["residue", "icm_ugf_mhz"])
+    icm = design.icmfb["ss_hot"]
+    # 0.021 in the note, with the gain at the top of the far plates' swing; 0.026 on the schematic
+    assert 0.5 < found["residue"] / icm["residue"] < 2
+    # 2.8 MHz in the note, 4.4 MHz on the schematic: near the crossing the outputs' common mode follows Cint,
+    # which takes part of Cint out of C_rest
+    assert 0.5 < found["icm_ugf_mhz"] * 1e6 * 2 * math.pi * icm["tau"] < 2
+
+
+def test_icmloop_carries_the_sized_cicm(design):
+    text = (ROOT / "benches" / "icmloop.spice").read_text()
+    found = re.findall(r"^xcicm[pn] \S+ far sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+) m=1$", text, re.M)
+    assert len(found) == 2
+    for w, l in found:
+        assert mim_farads(float(w), float(l)) == pytest.approx(design.icmfb_cap, rel=0.002)
+
+
+def test_icmloop_charge_path_is_the_sized_one(design):
+    """Cint, Cref and sense as sized, and a full-span packet of 0.3 pC: the span's 0.25 pF driven by vdd."""
+    text = (ROOT / "benches" / "icmloop.spice").read_text()
+
+    def farads(pattern):
+        values = re.findall(pattern, text, re.M)
+        assert values, pattern
+        return [float(value) * 1e-12 for value in values]
+
+    assert farads(r"^ci[pn] out[np] in[pn] (\S+)p$") == pytest.approx([design.cint] * 2)
+    assert farads(r"^cr[pn] in[pn] 0 (\S+)p$") == pytest.approx([design.cref] * 2)
+    drive, = farads(r"^csx exc sense (\S+)p$")
+    rest, = farads(r"^css sense 0 (\S+)p$")
+    assert drive + rest == pytest.approx(design.sense)
+    assert drive * 1.2 == pytest.approx(0.3e-12)
+
+
 @pytest.mark.xfail(strict=True, reason="miss:ota:full_swing")
 @pytest.mark.parametrize("corner", ["tt_cold", "ss_cold", "ff_cold"])
 def test_full_swing_headroom(tmp_path, corner):
     """The plan's swing, 0.3 V from vcmo on each side, with every saturated device 50 mV clear."""
     found = benches.run("headroom", corner, tmp_path, ["swing_least_mv"])
     assert found["swing_least_mv"] >= 50
+
+
+@pytest.mark.xfail(strict=True, reason="miss:icmfb:gain_error")
+def test_icmfb_residue_within_the_conversion_row(design):
+    """The note's ICMFB residue at ss_hot in the behavioural loop, against the stretch conversion row's 1 LSB."""
+    params = sz.modulator_params(design, icmfb_residue=design.icmfb["ss_hot"]["residue"], icmfb_low=0.3,
+                                 icmfb_high=0.9)
+    assert worst_error(params, 101) <= 1

@@ -70,28 +70,28 @@ def test_charge_path_by_hand(design):
     assert design.step == pytest.approx((1.2 * 0.25625e-12 + 0.36e-12) / 3e-12 / 2)
     # sense: 2 pF sensor, 31 binary units of 100 fF, the 200 fF bridge in series with the ladder's 200 fF, 1.5 pF pin
     assert design.sense == pytest.approx((2.0 + 3.1 + 0.1 + 1.5) * 1e-12)
-    # Cicm: the full span's 1.2 V x 0.25 pF over two plates moves them by at most 0.2 V
-    assert design.icmfb_cap == pytest.approx(1.2 * 0.25e-12 / (2 * 0.2))
-    assert design.feedback == pytest.approx(3 / (3 + 6.7 + 0.15 + 0.75))
+    # Cicm: the full span's 1.2 V x 0.25 pF over two plates moves them by 0.15 V, under the 0.2 V of R19
+    assert design.icmfb_cap == pytest.approx(1.2 * 0.25e-12 / (2 * 0.15))
+    assert design.feedback == pytest.approx(3 / (3 + 6.7 + 0.15 + 1.0))
 
 
 def test_load_by_hand(design):
-    # 3 pF Cint in series with 6.7 + 0.15 + 0.75 pF, plus 50 fF of comparator and 100 fF of wiring
-    assert design.load == pytest.approx((3 * 7.6 / 10.6 + 0.05 + 0.1) * 1e-12, rel=1e-6)
-    assert design.load == pytest.approx(2.30e-12, abs=0.01e-12)
+    # 3 pF Cint in series with 6.7 + 0.15 + 1.0 pF, plus 50 fF of comparator and 100 fF of wiring
+    assert design.load == pytest.approx((3 * 7.85 / 10.85 + 0.05 + 0.1) * 1e-12, rel=1e-6)
+    assert design.load == pytest.approx(2.32e-12, abs=0.01e-12)
 
 
 def test_crossing_target_by_hand(design):
-    # 2 percent left after 450 ns at a feedback factor of 0.283 asks ln(50) / (2 pi 0.283 450 ns) = 4.89 MHz,
-    # under the 5 MHz floor
+    # 2 percent left after 450 ns at a feedback factor of 0.2765 asks ln(50) / (2 pi 0.2765 450 ns) = 5.004 MHz,
+    # just over the 5 MHz floor
     assert design.settling_target == pytest.approx(math.log(50) / (2 * math.pi * design.feedback * 450e-9))
-    assert design.settling_target == pytest.approx(4.89e6, rel=0.005)
-    assert design.target == pytest.approx(5e6)
+    assert design.settling_target == pytest.approx(5.004e6, rel=0.002)
+    assert design.target == pytest.approx(design.settling_target)
 
 
 def test_noise_by_hand(design):
-    # sqrt(2 k T C N) / (Vexc N) at 27 C with C = 6.7 + 0.3 + 0.75 pF
-    charge = math.sqrt(2 * 1.380649e-23 * 300.15 * 7.75e-12 * 1024)
+    # sqrt(2 k T C N) / (Vexc N) at 27 C with C = 6.7 + 0.3 + 1.0 pF
+    charge = math.sqrt(2 * 1.380649e-23 * 300.15 * 8.0e-12 * 1024)
     assert design.noise["tt"] == pytest.approx(charge / (1.2 * 1024), rel=1e-3)
     assert design.noise["tt"] < design.lsb / 10
 
@@ -201,20 +201,20 @@ def test_sized_loop_with_switched_icmfb(design):
 
 
 def test_nulling_resistor_against_one_device(design, tmp_path):
-    """The zero sits on the output pole: Rz = (1 + CL / Cc) / gm2, here (1 + 2.30 pF / 1.6 pF) / 220 uS = 11 kOhm."""
+    """The zero sits on the output pole: Rz = (1 + CL / Cc) / gm2, here (1 + 2.32 pF / 1.6 pF) / 175 uS = 14 kOhm."""
     second = design.devices["second"]
     found = device_point(tmp_path, second.kind, "tt", second.width, second.length, second.current)
-    assert design.nulling == pytest.approx((1 + 2.30e-12 / design.cc) / found["gm"], rel=0.03)
+    assert design.nulling == pytest.approx((1 + 2.32e-12 / design.cc) / found["gm"], rel=0.03)
 
 
 def test_slope_over_slew_rate_by_hand(design):
-    # ss_hot: the tail's 8 uA into Cc at the cap-high corner, 8 uA / (1.6 pF x 2.23 / 2) = 4.48 V/us, is slower than
-    # the second stage's 12 uA into 2.30 pF = 5.2 V/us; the step's initial slope is step / tau
-    tail_rate = 8e-6 / (1.6e-12 * 2.23 / 2)
-    assert tail_rate < 12e-6 / 2.30e-12
+    # ss_hot: the second stage's 9 uA into 2.32 pF, 3.88 V/us, is slower than the tail's 8 uA into Cc at the
+    # cap-high corner, 8 uA / (1.6 pF x 2.23 / 2) = 4.48 V/us; the step's initial slope is step / tau
+    second_rate = 9e-6 / 2.32e-12
+    assert second_rate < 8e-6 / (1.6e-12 * 2.23 / 2)
     st = design.settling["ss_hot"]
-    assert st["slope"] == pytest.approx(design.step / st["tau"] / tail_rate, rel=1e-3)
-    assert st["slope"] == pytest.approx(0.221, abs=0.005)
+    assert st["slope"] == pytest.approx(design.step / st["tau"] / second_rate, rel=2e-3)
+    assert st["slope"] == pytest.approx(0.25, abs=0.005)
 
 
 @pytest.mark.parametrize("rows", [[("pair", 0.097), ("tail", 0.607)], [("tail", 0.607), ("pair", 0.097)]])
@@ -260,6 +260,7 @@ def every_corner(values, corner, value):
     ("dnl", 0.499, 0.501, "trim DNL"),
     ("slope", 0.99, 1.0, "slews"),
     ("spacing", 5.01, 4.99, "CMFB control pole"),
+    ("icmfb", 0.0499, 0.0501, "ICMFB residue"),
 ])
 def test_budgets_just_past_their_limits(design, name, inside, past, text):
     def apply(value):
@@ -278,6 +279,9 @@ def test_budgets_just_past_their_limits(design, name, inside, past, text):
             common = {**design.common["ff_cold"]}
             common["ratios"] = {**common["ratios"], "control": value}
             return edited(design, common=every_corner(design.common, "ff_cold", common))
+        if name == "icmfb":
+            icmfb = {**design.icmfb["ff_hot"], "residue": value}
+            return edited(design, icmfb=every_corner(design.icmfb, "ff_hot", icmfb))
         settling = {**design.settling["ss_hot"], "slope": value}
         return edited(design, settling=every_corner(design.settling, "ss_hot", settling))
 

@@ -6,7 +6,8 @@ from kirlo.circuits.mirror import cascode_mirror, mirror
 from kirlo.circuits.pair import pair
 from kirlo.netlist import Circuit, Mim, Mos
 
-PORTS = ["inp", "inn", "outp", "outn", "vcmo", "ibias", "chop", "chopb", "cmfb", "cmfb_load", "vdda", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vcmi", "vcmo", "icm", "ibias", "chop", "chopb", "cmfb", "cmfb_load", "vdda",
+         "vss"]
 
 
 def _mos(name, params, d, g, s, b):
@@ -77,4 +78,16 @@ def ota(name, params):
     # 125 C its Vsg is too small to keep the cascode saturated, and the pair then acts as a plain diode
     add(_mos("MCD", p.control, "xd", "cmfb", "vdda", "vdda"))
     add(_mos("MCDC", p.control_cascode, "cmfb", "vbpc", "xd", "vdda"))
+
+    # ICMFB: PMOS devices on the summing nodes against a replica at vcmi, folded into NMOS sinks, and a PMOS
+    # mirror that multiplies the replica side onto the output icm
+    add(_mos("MIT", p.icm_tail, "it", "vbp", "vdda", "vdda"))
+    _pair(circuit, "icms", p.icm_sense, "ia", "ia", "inp", "inn", "it", "it")
+    add(_mos("MIR", p.icm_replica, "ib", "vcmi", "it", "it"))
+    add(_mos("MISA", p.icm_sink_out, "ia", "ibias", "vss", "vss"))
+    add(_mos("MISB", p.icm_sink_in, "ib", "ibias", "vss", "vss"))
+    add(_mos("MICA", p.icm_cascode_out, "icm", "vbnc", "ia", "vss"))
+    add(_mos("MICB", p.icm_cascode_in, "ig", "vbnc", "ib", "vss"))
+    add(_mos("MIMB", p.icm_mirror_in, "ig", "ig", "vdda", "vdda"))
+    add(_mos("MIMA", p.icm_mirror_out, "icm", "ig", "vdda", "vdda"))
     return circuit

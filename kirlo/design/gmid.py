@@ -26,13 +26,14 @@ LENGTHS = {
 WIDTH = 5.0       # um, one finger
 VDD = 1.2
 VDS = 0.3         # magnitude
+VDS_WIDE = 0.45   # magnitude, a second device for gds_id_450: an output that swings 0.15 V past mid-rail
 STEP = 0.005      # sweep step, V
 ROW_STEP = 0.025  # table row step, V
 FLOOR = 1e-9      # A/um, weakest row kept
 # the native device conducts at Vgs = 0, so its sweep starts below
 START = {"nfet_01v8_lvt": 0.0, "pfet_01v8_lvt": 0.0, "nfet_03v3_nvt": -0.4}
 
-COLUMNS = ("corner", "length", "vgs", "id_w", "gm_id", "gds_id", "gm_gds", "vdsat", "vth")
+COLUMNS = ("corner", "length", "vgs", "id_w", "gm_id", "gds_id", "gm_gds", "vdsat", "vth", "gds_id_450")
 QUANTITIES = COLUMNS[2:]
 ABSCISSAS = ("vgs", "id_w", "gm_id")
 LOGARITHMIC = ("id_w",)
@@ -43,6 +44,8 @@ CHECK_LENGTHS = {"nfet_01v8_lvt": 1.0, "pfet_01v8_lvt": 1.0, "nfet_03v3_nvt": 0.
 
 # operating-point vectors of the inner BSIM4 device
 VECTORS = ("gm", "gds", "id", "vdsat", "vth")
+# and of the device at VDS_WIDE
+WIDE_VECTORS = ("gds", "id")
 
 
 class GmidError(ValueError):
@@ -86,16 +89,19 @@ def deck(device, corner, length, vgs, analysis, after):
     model = DEVICES[device]["model"]
     instance = f"@m.xm.m{model}"
     if DEVICES[device]["polarity"] == "n":
-        bias = f"vs s 0 0\nvg g s {vgs:.6g}\nvd d 0 {VDS}"
+        bias = f"vs s 0 0\nvg g s {vgs:.6g}\nvd d 0 {VDS}\nvw w 0 {VDS_WIDE}"
     else:
         # vg holds V(s) - V(g), so the sweep runs over |Vgs| for the PMOS too
-        bias = f"vs s 0 {VDD}\nvg s g {vgs:.6g}\nvd d 0 {VDD - VDS:.6g}"
-    saves = " ".join(f"{instance}[{name}]" for name in VECTORS)
-    lets = "\n".join(f"let {name} = {instance}[{name}]" for name in VECTORS)
+        bias = f"vs s 0 {VDD}\nvg s g {vgs:.6g}\nvd d 0 {VDD - VDS:.6g}\nvw w 0 {VDD - VDS_WIDE:.6g}"
+    wide = f"@m.xw.m{model}"
+    saves = " ".join([f"{instance}[{name}]" for name in VECTORS] + [f"{wide}[{name}]" for name in WIDE_VECTORS])
+    lets = "\n".join([f"let {name} = {instance}[{name}]" for name in VECTORS]
+                     + [f"let w{name} = {wide}[{name}]" for name in WIDE_VECTORS])
     return f"""* gm/Id of {device}, L = {length:g} um, corner {corner}
 {kit.header(kit.corner(corner))}
 {bias}
 xm d g s s {model} w={WIDTH:g} l={length:g} nf=1
+xw w g s s {model} w={WIDTH:g} l={length:g} nf=1
 .control
 set num_threads=1
 save {saves}
@@ -107,9 +113,10 @@ save {saves}
 """
 
 
-def quantities(vgs, gm, gds, current, vdsat, vth):
+def quantities(vgs, gm, gds, current, vdsat, vth, wide_gds, wide_current):
     gm, gds, current = abs(gm), abs(gds), abs(current)
-    if current <= 0 or gds <= 0:
+    wide_gds, wide_current = abs(wide_gds), abs(wide_current)
+    if current <= 0 or gds <= 0 or wide_current <= 0 or wide_gds <= 0:
         raise GmidError(f"no drain current or output conductance at |Vgs| = {vgs:.3f} V")
     return {
         "vgs": vgs,
@@ -119,6 +126,7 @@ def quantities(vgs, gm, gds, current, vdsat, vth):
         "gm_gds": gm / gds,
         "vdsat": abs(vdsat),
         "vth": vth,
+        "gds_id_450": wide_gds / wide_current,
     }
 
 
@@ -126,13 +134,14 @@ def sweep(job):
     device, corner, length = job
     start = START[device]
     analysis = f"dc vg {start} {VDD} {STEP}"
-    after = f"set wr_singlescale\nset wr_vecnames\noption numdgt=8\nwrdata sweep.txt {' '.join(VECTORS)}"
+    names = " ".join(list(VECTORS) + ["w" + name for name in WIDE_VECTORS])
+    after = f"set wr_singlescale\nset wr_vecnames\noption numdgt=8\nwrdata sweep.txt {names}"
     RUNS.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=RUNS) as folder:
         kit.run(deck(device, corner, length, 0, analysis, after), folder)
         data = np.loadtxt(Path(folder) / "sweep.txt", skiprows=1, ndmin=2)
     expected = round((VDD - start) / STEP) + 1
-    if data.shape != (expected, len(VECTORS) + 1):
+    if data.shape != (expected, len(VECTORS) + len(WIDE_VECTORS) + 1):
         raise GmidError(f"{device} {corner} L = {length:g}: sweep gave {data.shape}, not {expected} points")
     rows = []
     for index, point in enumerate(data):
@@ -157,12 +166,13 @@ def simulate_point(device, corner, length, vgs):
         raise GmidError(f"L = {length} um is outside {low:g} to {high:g} um for {device}")
     if not START[device] <= vgs <= VDD:
         raise GmidError(f"|Vgs| = {vgs} V is outside {START[device]:g} to {VDD} V")
-    text = deck(device, corner, length, vgs, "op", "print " + " ".join(VECTORS))
+    names = list(VECTORS) + ["w" + name for name in WIDE_VECTORS]
+    text = deck(device, corner, length, vgs, "op", "print " + " ".join(names))
     RUNS.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=RUNS) as folder:
         output = kit.run(text, folder)
-    found = kit.measures(output, VECTORS)
-    return quantities(vgs, *(found[name] for name in VECTORS))
+    found = kit.measures(output, names)
+    return quantities(vgs, *(found[name] for name in names))
 
 
 # table files
@@ -173,6 +183,7 @@ def header(device):
         rails = f"source and bulk at 0 V, Vds = {VDS} V, Vgs swept {START[device]:g} to {VDD} V"
     else:
         rails = f"source and bulk at {VDD} V, Vds = -{VDS} V, |Vgs| swept 0 to {VDD} V"
+    wide = f"gds_id_450 V^-1, gds/Id of a second device at |Vds| = {VDS_WIDE} V and the same |Vgs|"
     return [
         GENERATED,
         f"# device: {device} ({entry['model']})",
@@ -182,14 +193,15 @@ def header(device):
         f"# corners: {' '.join(corner_names())}",
         f"# lengths: {' '.join(f'{value:g}' for value in LENGTHS[device])} um",
         "# units: length um, vgs V (|Vgs|), id_w A/um, gm_id 1/V, gds_id 1/V, gm_gds V/V, vdsat V (|Vdsat|),",
-        "#   vth V (as BSIM4 reports it, so positive for an enhancement PMOS)",
+        "#   vth V (as BSIM4 reports it, so positive for an enhancement PMOS),",
+        f"#   {wide}",
         " ".join(COLUMNS),
     ]
 
 
 def format_row(corner, length, row):
     return (f"{corner} {length:g} {row['vgs']:.3f} {row['id_w']:.4g} {row['gm_id']:.4g} {row['gds_id']:.4g} "
-            f"{row['gm_gds']:.4g} {row['vdsat']:.4g} {row['vth']:.4g}")
+            f"{row['gm_gds']:.4g} {row['vdsat']:.4g} {row['vth']:.4g} {row['gds_id_450']:.4g}")
 
 
 def write(device, curves, folder=TABLES):
@@ -240,8 +252,8 @@ def parse(device, path):
         except GmidError as error:
             garbled(number, str(error))
         row = dict(zip(QUANTITIES, values[1:]))
-        if row["id_w"] <= 0 or row["gm_id"] <= 0 or row["gds_id"] <= 0:
-            garbled(number, "id_w, gm_id and gds_id must be positive")
+        if row["id_w"] <= 0 or row["gm_id"] <= 0 or row["gds_id"] <= 0 or row["gds_id_450"] <= 0:
+            garbled(number, "id_w, gm_id, gds_id and gds_id_450 must be positive")
         curve = table.curves.setdefault((corner, length), {name: [] for name in QUANTITIES})
         if curve["vgs"] and row["vgs"] <= curve["vgs"][-1]:
             garbled(number, f"vgs {row['vgs']} does not rise along {corner} L = {length:g}")

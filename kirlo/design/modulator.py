@@ -52,6 +52,10 @@ class ModulatorParams:
     icmfb_switched: bool = True         # False is the planned form, far plates never reset
     replica_offset: float = 0.0         # V, ICMFB target above vcmi
     comparator_offset: float = 0.0      # V, referred to the differential output
+    icmfb_residue: float = 0.0          # share of the far plate's step still missing at the end of p2
+    icmfb_low: float = None             # far-plate swing of the ICMFB output, V; None for 0 and vdda
+    icmfb_high: float = None
+    ota_residue: float = 0.0            # share of the output's step still missing at the end of p2
 
     def __post_init__(self):
         for name in ("nominal_pf", "span_pf", "vexc", "vref", "cint_pf", "cref_pf", "sense_pf", "icmfb_pf", "vdda",
@@ -68,6 +72,11 @@ class ModulatorParams:
         _number("icmfb_loop_gain", self.icmfb_loop_gain, 0.0, infinite=True)
         _number("replica_offset", self.replica_offset, -self.vdda, self.vdda)
         _number("comparator_offset", self.comparator_offset, -self.vdda, self.vdda)
+        _number("icmfb_residue", self.icmfb_residue, 0.0, 1.0)
+        _number("ota_residue", self.ota_residue, 0.0, 1.0)
+        low, high = self.far_range
+        _number("icmfb_low", low, 0.0, self.vdda)
+        _number("icmfb_high", high, low, self.vdda)
         if not isinstance(self.icmfb_switched, bool):
             raise ParamError(f"icmfb_switched = {self.icmfb_switched!r} is not a bool")
         if self.span_pf / 2 >= self.nominal_pf:
@@ -79,6 +88,11 @@ class ModulatorParams:
         if self.sense_pf <= self.nominal_pf + self.span_pf / 2:
             raise ParamError(f"sense_pf = {self.sense_pf!r} is out of range: it includes Cx, so it must exceed "
                              f"nominal_pf plus half the span ({self.nominal_pf + self.span_pf / 2:g} pF)")
+
+    @property
+    def far_range(self):
+        return (0.0 if self.icmfb_low is None else self.icmfb_low,
+                self.vdda if self.icmfb_high is None else self.icmfb_high)
 
     @property
     def fullscale_pf(self):
@@ -167,7 +181,8 @@ def convert(params, dc_pf):
     reference = params.vref * cref
     target = params.vcmi + params.replica_offset
     mid = params.vdda / 2
-    half = 0.0 if math.isinf(params.ota_gain) else 0.5 / params.ota_gain
+    inverse_gain = 0.0 if math.isinf(params.ota_gain) else 1 / params.ota_gain
+    low, high = params.far_range
 
     # ICMFB row: weight * (vic - target) + (vfar - mid) * plate = 0
     if math.isinf(params.icmfb_loop_gain):
@@ -178,12 +193,13 @@ def convert(params, dc_pf):
     # rst: outputs and summing nodes shorted, far plate at mid
     output = np.zeros(points)
     common = np.full(points, params.vcmi)
+    split = np.zeros(points)                    # differential at the summing nodes
     far = np.full(points, mid)
     far_low, far_high = far.copy(), far.copy()
     decisions = np.zeros(points, dtype=int)
 
-    matrix = np.zeros((points, 3, 3))
-    rhs = np.zeros((points, 3))
+    matrix = np.zeros((points, 4, 4))
+    rhs = np.zeros((points, 4))
     for cycle in range(params.cycles + 1):
 
         # p1: comparator on the held output
@@ -193,15 +209,17 @@ def convert(params, dc_pf):
             break
 
         # charge held on each side from the last p2
-        positive, negative = common + half * output, common - half * output
+        positive, negative = common + split / 2, common - split / 2
         held_positive = cint * (positive - (params.vcmo - output / 2))
         held_negative = cint * (negative - (params.vcmo + output / 2))
         if params.icmfb_switched:
             held_positive = held_positive + cicm * (params.vcmi - mid)
             held_negative = held_negative + cicm * (params.vcmi - mid)
+            start = np.full(points, mid)
         else:
             held_positive = held_positive + cicm * (positive - far)
             held_negative = held_negative + cicm * (negative - far)
+            start = far
 
         # p2: excitation and swap alternate, reference by the decision
         even = cycle % 2 == 0
@@ -210,31 +228,36 @@ def convert(params, dc_pf):
         inject_positive = (packet if even else 0.0) - decision * reference
         inject_negative = (0.0 if even else -packet) + decision * reference
 
-        # charge balance on each summing node, unknowns output, common mode and far plate
+        # charge balance on each summing node, unknowns output, common mode, far plate and node differential
         total_positive = cint + cicm + cref + sense_positive
         total_negative = cint + cicm + cref + sense_negative
-        matrix[:, 0, 0] = total_positive * half + cint / 2
-        matrix[:, 0, 1] = total_positive
-        matrix[:, 0, 2] = -cicm
-        matrix[:, 1, 0] = -total_negative * half - cint / 2
-        matrix[:, 1, 1] = total_negative
-        matrix[:, 1, 2] = -cicm
-        matrix[:, 2, :] = (0.0, weight, plate)
+        matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 0, 2], matrix[:, 0, 3] = (cint / 2, total_positive, -cicm,
+                                                                              total_positive / 2)
+        matrix[:, 1, 0], matrix[:, 1, 1], matrix[:, 1, 2], matrix[:, 1, 3] = (-cint / 2, total_negative, -cicm,
+                                                                              -total_negative / 2)
+        matrix[:, 2, :] = (-inverse_gain, 0.0, 0.0, 1.0)
+        matrix[:, 3, :] = (0.0, weight, plate, 0.0)
         rhs[:, 0] = held_positive + inject_positive + cint * params.vcmo + (cref + sense_positive) * params.vcmi
         rhs[:, 1] = held_negative + inject_negative + cint * params.vcmo + (cref + sense_negative) * params.vcmi
-        rhs[:, 2] = weight * target + plate * mid
+        rhs[:, 2] = 0.0
+        rhs[:, 3] = weight * target + plate * mid
         solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
 
-        # far plate held at a rail where the ICMFB runs out
-        railed = (solution[:, 2] < 0) | (solution[:, 2] > params.vdda)
-        if np.any(railed):
-            clipped = matrix[railed]
-            clipped[:, 2, :] = (0.0, 0.0, 1.0)
-            bound = rhs[railed]
-            bound[:, 2] = np.clip(solution[railed, 2], 0.0, params.vdda)
-            solution[railed] = np.linalg.solve(clipped, bound[..., None])[..., 0]
+        # the far plate short of its step by the ICMFB's residue, and held at the end of the ICMFB's swing
+        reach = start + (1 - params.icmfb_residue) * (solution[:, 2] - start)
+        clipped = np.clip(reach, low, high)
+        if params.icmfb_residue or np.any(clipped != solution[:, 2]):
+            matrix[:, 3, :] = (0.0, 0.0, 1.0, 0.0)
+            rhs[:, 3] = clipped
+            solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
 
-        output, common, far = solution[:, 0], solution[:, 1], solution[:, 2]
+        # then the output short of its step by the OTA's residue
+        if params.ota_residue:
+            matrix[:, 2, :] = (1.0, 0.0, 0.0, 0.0)
+            rhs[:, 2] = output + (1 - params.ota_residue) * (solution[:, 0] - output)
+            solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
+
+        output, common, far, split = solution[:, 0], solution[:, 1], solution[:, 2], solution[:, 3]
         far_low, far_high = np.minimum(far_low, far), np.maximum(far_high, far)
 
     # the count measures Cx - Coff, the code's ideal Coff is added back

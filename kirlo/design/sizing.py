@@ -49,10 +49,11 @@ CURRENT_LIMIT = 60e-6            # OTA plus comparator, the specification's limi
 LEAST_HEADROOM = 0.05
 BIAS_MARGIN = 0.10               # Vds - Vdsat that the bias gives the folding sinks
 LOAD_MARGIN = 0.075              # and the PMOS loads, whose foot is sized for the vbpc branch's own headroom
+ICMFB_RESIDUE = 0.05             # settling residue plus 1 / (1 + loop gain) at the end of p2 (design review R14)
 ICMFB_OFFSET = 3e-3              # replica offset the ICMFB capacitors must absorb (design review R11)
 LADDER_PARASITIC = 8e-15         # most parasitic capacitance allowed on a C-2C inner node (design review R5)
 TRIM_DNL = 0.5                   # the specification's limit, in trim LSB
-FAR_PLATE_SWING = 0.2            # far-plate step for the full-span common-mode charge at cap_nom (R19)
+FAR_PLATE_SWING = 0.15           # far-plate step for the full-span common-mode charge at cap_nom, under R19's 0.2 V
 CC_STEP = 50e-15
 
 # gate oxide (F/um2, from toxe of 4.2 nm and 11.6 nm) and gate overlap (F/um) of the kit's devices
@@ -72,10 +73,13 @@ BIAS = 3e-6                      # vbp, vbnc and vbpc branches from vdda
 SENSE_TAIL = 0.5e-6              # each CMFB sensing pair
 SENSE_SOURCE = 3 * SENSE_TAIL    # into the vcmo-side drains: the control diode then spans +-50 percent
 CMFB = SENSE_SOURCE + SENSE_TAIL + (SENSE_SOURCE - SENSE_TAIL)
-ICMFB = 3e-6
+ICMFB_TAIL = 6e-6                # ICMFB input: two sensing devices at a quarter each, the replica at half
+ICMFB_MIRROR = 0.5e-6            # into the ICMFB's PMOS mirror
+ICMFB_RATIO = 10                 # of that mirror, which multiplies the replica side onto the output
+ICMFB = ICMFB_TAIL + ICMFB_MIRROR * (1 + ICMFB_RATIO)
 COMPARATOR = 1e-6                # average at 1 MHz, dynamic
 TAIL_STEP = 4e-6                 # keeps the loads a whole number of two-finger units on each side
-SECOND_STEP = 2e-6
+SECOND_STEP = 1e-6
 VDSAT = 0.15                     # largest Vdsat of a current source or cascode at any corner
 PAIR_GM_ID = 15.0                # input pair at tt
 SECOND_GM_ID = 16.0              # second stage at the fastest corner
@@ -89,6 +93,7 @@ CASCODE_FINGER = {"ncas": (2.0, 0.25e-6), "pcas": (4.0, 0.5e-6), "sense_cascode"
                   "control_cascode": (4.0, 0.5e-6)}
 SECOND_FINGER = 2.0
 NATIVE_FINGER = 0.42
+ICMFB_FINGER = 2.5
 
 # devices: name, kit device, length
 OTA_DEVICES = [
@@ -108,6 +113,15 @@ OTA_DEVICES = [
     ("sense_cascode", "pfet_01v8_lvt", 2.0),
     ("sense_mirror", "nfet_01v8_lvt", 4.0),
     ("control_cascode", "pfet_01v8_lvt", 2.0),
+    ("icm_tail", "pfet_01v8_lvt", 4.0),
+    ("icm_sense", "pfet_01v8_lvt", 1.0),
+    ("icm_replica", "pfet_01v8_lvt", 1.0),
+    ("icm_sink_out", "nfet_01v8_lvt", 4.0),
+    ("icm_sink_in", "nfet_01v8_lvt", 4.0),
+    ("icm_cascode_out", "nfet_01v8_lvt", 2.0),
+    ("icm_cascode_in", "nfet_01v8_lvt", 2.0),
+    ("icm_mirror_out", "pfet_01v8_lvt", 2.0),
+    ("icm_mirror_in", "pfet_01v8_lvt", 2.0),
 ]
 
 
@@ -192,6 +206,8 @@ class Sizing:
     common: dict = field(default_factory=dict)       # corner: CMFB crossing, mid-band gain and its extra poles
     margin: dict = field(default_factory=dict)       # corner: (phase margin, with Cc halved), three-pole model
     input_noise: dict = field(default_factory=dict)  # corner: thermal input-referred density, V/sqrt(Hz)
+    icmfb: dict = field(default_factory=dict)        # corner: ICMFB transconductance, gain, settling and residue
+    rest: float = 0.0            # summing-node common-mode capacitance in p2 besides Cicm, F
     ladder: dict = field(default_factory=dict)
     weights: list = field(default_factory=list)          # C-2C bits, LSB first, F
     weights_loaded: list = field(default_factory=list)
@@ -287,21 +303,34 @@ def size_devices(sizing):
                 "load": sizing.fold, "sense": SENSE_TAIL / 2, "sense_diode": SENSE_TAIL / 2, "sense_tail": SENSE_TAIL,
                 "sense_source": SENSE_SOURCE, "sense_cascode": SENSE_SOURCE - SENSE_TAIL,
                 "sense_mirror": SENSE_SOURCE - SENSE_TAIL, "control": SENSE_SOURCE - SENSE_TAIL,
-                "control_cascode": SENSE_SOURCE - SENSE_TAIL}
+                "control_cascode": SENSE_SOURCE - SENSE_TAIL,
+                "icm_tail": ICMFB_TAIL, "icm_sense": ICMFB_TAIL / 4, "icm_replica": ICMFB_TAIL / 2,
+                "icm_sink_out": ICMFB_TAIL / 2 + ICMFB_RATIO * ICMFB_MIRROR,
+                "icm_sink_in": ICMFB_TAIL / 2 + ICMFB_MIRROR,
+                "icm_cascode_out": ICMFB_RATIO * ICMFB_MIRROR, "icm_cascode_in": ICMFB_MIRROR,
+                "icm_mirror_out": ICMFB_RATIO * ICMFB_MIRROR, "icm_mirror_in": ICMFB_MIRROR}
     for name, current in currents.items():
         device = devices[name]
         device.current = current
-        if name in ("sink", "sense_tail", "sense_mirror"):
+        if name in ("sink", "sense_tail", "sense_mirror", "icm_sink_out", "icm_sink_in"):
             device.finger, per = nmos_w, nmos_i
-        elif name in ("tail", "sense_source"):
+        elif name in ("tail", "sense_source", "icm_tail"):
             device.finger, per = pmos_w, pmos_i
-        elif name in ("load", "control"):
+        elif name in ("load", "control", "icm_mirror_out", "icm_mirror_in"):
             device.finger, per = LOAD_FINGER
+        elif name in ("icm_sense", "icm_replica"):
+            # at the input pair's current density, so that they share its tail headroom (design review R15)
+            device.finger, per = ICMFB_FINGER, ICMFB_FINGER * pair.current / pair.width
+        elif name in ("icm_cascode_out", "icm_cascode_in"):
+            device.finger, per = CASCODE_FINGER["ncas"]
         elif name in ("sense", "sense_diode"):
             device.finger, per = NATIVE_FINGER, current
         else:
             device.finger, per = CASCODE_FINGER[name]
-        device.width = _finger_count(current, per, 4 if name in ("sink", "load", "sense_mirror") else 1) * device.finger
+        multiple = 4 if name in ("sink", "load", "sense_mirror", "icm_sense") else 1
+        device.width = _finger_count(current, per, multiple) * device.finger
+    # the replica is exactly two sensing devices, so that the ICMFB has no offset by density
+    devices["icm_replica"].width = 2 * devices["icm_sense"].width
     sizing.devices = devices
 
     # Cc sets the crossing at the slowest corner, with the corner's MIM factor
@@ -320,11 +349,22 @@ def size_devices(sizing):
     density = gmid.lookup("nfet_01v8_lvt", fast["name"], 0.5, "id_w", at=SECOND_GM_ID, by="gm_id")
     need = max(POLE_RATIO * sizing.ugf[c["name"]] * 2 * math.pi * heaviest
                / gmid.lookup("nfet_01v8_lvt", c["name"], 0.5, "gm_id", at=density, by="id_w") for c in sizing.corners)
-    sizing.second = round_up(need, SECOND_STEP)
     second = devices["second"]
-    second.current = sizing.second
     second.finger = SECOND_FINGER
-    second.width = round_up(sizing.second / density, 4 * SECOND_FINGER)
+    second.width = round_up(round_up(need, SECOND_STEP) / density, 4 * SECOND_FINGER)
+
+    # the width rounds up, so the least current that still meets POLE_RATIO at every corner is found again
+    current = round_up(need, SECOND_STEP)
+    while current > SECOND_STEP:
+        lower = current - SECOND_STEP
+        second.current = lower
+        if all(second.at(c["name"], "gm_id") * lower / (2 * math.pi * heaviest) / sizing.ugf[c["name"]]
+               >= POLE_RATIO for c in sizing.corners):
+            current = lower
+        else:
+            break
+    sizing.second = current
+    second.current = current
     load = devices["second_load"]
     load.current = sizing.second
     load.finger = pmos_w
@@ -473,6 +513,41 @@ def thermal_noise(sizing):
         sizing.input_noise[name] = math.sqrt(2 * 4 * BOLTZMANN * kelvin * total) / gm1
 
 
+def input_common_mode(sizing):
+    """The ICMFB in p2 (design review R14): it settles on everything else on the summing nodes, C_rest / G,
+    and holds them to 1 / (1 + T) with the feedback factor 2 Cicm / (2 Cicm + C_rest).
+
+    G is the sensing pair's gm against the replica, times 1 + the mirror's ratio. The gain's output resistance is
+    the mirror's output device, the NMOS side being cascoded, taken at the top of the far plates' swing
+    (vcmo + FAR_PLATE_SWING, so |Vds| = 0.45 V, the tables' gds_id_450), where the packet leaves least gain.
+    """
+    if abs(VDD - VCMO - FAR_PLATE_SWING - gmid.VDS_WIDE) > 1e-9:
+        raise ValueError("the tables' second drain voltage is not the mirror's at the top of the far-plate swing")
+    d = sizing.devices
+    phase = sizing.sensor.phase_ns * 1e-9
+    inputs = 2 * (gate_capacitance(d["pair"]) + gate_capacitance(d["icm_sense"]))
+    sizing.rest = sizing.sense + 2 * sizing.cref + 2 * sizing.cint + inputs
+    feedback = 2 * sizing.icmfb_cap / (2 * sizing.icmfb_cap + sizing.rest)
+    for c in sizing.corners:
+        name = c["name"]
+
+        def gm(key):
+            return d[key].at(name, "gm_id") * d[key].current
+
+        def gds(key):
+            return d[key].at(name, "gds_id") * d[key].current
+
+        sense, replica = 2 * gm("icm_sense"), gm("icm_replica")
+        transconductance = (1 + ICMFB_RATIO) * sense * replica / (sense + replica)
+        lower = gm("icm_cascode_out") / gds("icm_cascode_out") / (gds("icm_sink_out") + 2 * gds("icm_sense"))
+        upper = 1 / (d["icm_mirror_out"].at(name, "gds_id_450") * d["icm_mirror_out"].current)
+        gain = transconductance * lower * upper / (lower + upper)
+        tau = sizing.rest / transconductance
+        loop = feedback * gain
+        sizing.icmfb[name] = {"gm": transconductance, "gain": gain, "tau": tau, "loop": loop,
+                              "residue": math.exp(-phase / tau) + 1 / (1 + loop)}
+
+
 def current_budget(sizing):
     sizing.budget = [
         ("reference and bias mirrors", BIAS),
@@ -495,6 +570,7 @@ def size(sensor=None, corners=None):
     common_mode(sizing)
     margins(sizing)
     thermal_noise(sizing)
+    input_common_mode(sizing)
     current_budget(sizing)
     return sizing
 
@@ -615,6 +691,27 @@ def report(sizing, source="sensors/default.toml", date=None):
         ratios = cm["ratios"]
         lines.append(f"| {n} | {cm['crossing'] * MHz:.2f} | {cm['midband_db']:.1f} | {ratios['control']:.1f} | "
                      f"{ratios['mirror']:.1f} | {ratios['drains']:.1f} |")
+    d = sizing.devices
+    lines += ["", "## Input common-mode loop", "",
+              "The ICMFB compares the mean of the summing nodes, through two PMOS devices at the input pair's "
+              "current density, with a replica of both at vcmi, and folds the difference into NMOS sinks. A PMOS "
+              f"mirror of {ICMFB_RATIO:g} to 1 multiplies the replica side onto the output, so G is "
+              f"{1 + ICMFB_RATIO:g} times the pair's gm against the replica. The output resistance is the mirror's "
+              "output device, the NMOS side being cascoded, at the top of the far plates' swing "
+              f"({VCMO + FAR_PLATE_SWING:.2f} V), where the packet leaves least gain. In p2 the loop settles on "
+              f"everything else on the summing nodes, C_rest = {sizing.rest * pF:.2f} pF (`sense`, both Cref, both "
+              "Cint and the gates on the summing nodes), with tau = C_rest / G, and holds them to 1 / (1 + T) with "
+              f"the feedback factor 2 Cicm / (2 Cicm + C_rest) = "
+              f"{2 * sizing.icmfb_cap / (2 * sizing.icmfb_cap + sizing.rest):.3f}. The residue is "
+              f"exp(-t / tau) after {s.phase_ns:g} ns plus 1 / (1 + T); design review R14 allows "
+              f"{ICMFB_RESIDUE:g}. The ICMFB draws {ICMFB * uA:.1f} uA: {ICMFB_TAIL * uA:g} uA of tail, "
+              f"{ICMFB_MIRROR * uA:g} uA into the mirror and {ICMFB_RATIO * ICMFB_MIRROR * uA:g} uA out of it.", "",
+              "| corner | G (uS) | amplifier gain | loop gain T | tau (ns) | residue |", "|---|---|---|---|---|---|"]
+    for c in sizing.corners:
+        n = c["name"]
+        icm = sizing.icmfb[n]
+        lines.append(f"| {n} | {icm['gm'] * uA:.0f} | {icm['gain']:.0f} | {icm['loop']:.1f} | {icm['tau'] * 1e9:.1f} | "
+                     f"{icm['residue']:.4f} |")
     lines += ["", "## Phase margin and noise", "",
               "The differential loop's phase margin comes from a three-pole model into the benches' "
               f"{BENCH_LOAD * pF:g} pF: the dominant pole, the output pole, the nulling zero with Rz = "
@@ -672,6 +769,9 @@ def misses_of(sizing):
             if ratio < POLE_SPACING:
                 found.append(f"CMFB {pole} pole {ratio:.1f} times the common-mode crossing at {name}, "
                              f"under {POLE_SPACING:g}")
+    for name, icm in sizing.icmfb.items():
+        if icm["residue"] > ICMFB_RESIDUE:
+            found.append(f"ICMFB residue {icm['residue']:.3f} at {name}, over {ICMFB_RESIDUE:g}")
     for name, st in sizing.settling.items():
         if st["slope"] >= 1:
             found.append(f"the step slews at {name}: its initial slope is {st['slope']:.2f} times the slew rate")
@@ -781,4 +881,10 @@ def ota_params(sizing):
         pcas_bias=plain("pfet_01v8_lvt", PCAS_BIAS), pcas_foot=plain("pfet_01v8_lvt", PCAS_FOOT),
         pmos_source=MosParams("pfet_01v8_lvt", diode * pmos_w, tail.length, diode),
         startup=plain("nfet_01v8_lvt", STARTUP),
+        icm_tail=mos("icm_tail"),
+        icm_sense=PairParams("pfet_01v8_lvt", round(d["icm_sense"].width, 6), d["icm_sense"].length,
+                             d["icm_sense"].fingers, ring=p_ring, pattern="id"),
+        icm_replica=mos("icm_replica"), icm_sink_out=mos("icm_sink_out"), icm_sink_in=mos("icm_sink_in"),
+        icm_cascode_out=mos("icm_cascode_out"), icm_cascode_in=mos("icm_cascode_in"),
+        icm_mirror_out=mos("icm_mirror_out"), icm_mirror_in=mos("icm_mirror_in"),
         **chopper)

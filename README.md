@@ -51,35 +51,51 @@ The `ota` cell is the front end's chopper-stabilised two-stage OTA. `kirlo.desig
 
 A PMOS input pair (40/1 um at 4 uA a side) folds into NMOS sinks whose drains sit near 0.2 V, and NMOS and PMOS cascodes complete the first stage. The second stage is an NMOS common-source pair with PMOS loads on a fixed bias, compensated on each side by 16 MIM units of 100 fF in series with a native nulling resistor in triode. Chopper quads of nfet_01v8_lvt sit at the inputs and at the folding nodes, and a quad of pfet_01v8_lvt sits between the PMOS loads and their cascodes, so that the loads' mismatch is chopped too (design review R12).
 
+The ICMFB holds the mean of the two summing nodes at vcmi in p2, where half of each packet arrives as common mode (design review R1, R14, R15). Two PMOS devices at the input pair's current density, with their gates on `inp` and `inn`, sense the mean against a replica of both at `vcmi`. They have a 6 uA tail of their own, so they share the input pair's headroom but not its tail. Their drains fold into cascoded NMOS sinks, and a PMOS mirror of 10 to 1 multiplies the replica side onto `icm`, so the amplifier's transconductance is 11 times the pair's against the replica, 235 to 323 uS in the sizing note, for 11.5 uA. `icm` drives the far plates of the two Cicm in p2, and in p1 it is held at vcmo with them, so it cannot drift while its loop is open (R11). Cicm (1.0 pF per side for the default sensor) and its switches belong to the `frontend` cell; the icmloop bench carries them as kit devices.
+
 One CMFB loop sets the common mode of both stages. Native sensing pairs compare each output with vcmo, each device over a native diode of its own current, which halves its gm/Id and doubles its linear range. Their vcmo-side drains sit near vdda on a PMOS source and cascode (design review R10), and what the pairs leave of that source is mirrored onto a cascoded control diode that drives the first-stage loads at 1:4. The source is three times a sensing tail, so the control current, and with it the load current, can move by plus and minus 50 percent (design review R18). The bias comes from ibias through cascoded NMOS mirrors and PMOS mirrors at L = 4 um, and a start-up device lifts vbnc while the bias carries no current. The input pair, the sinks, the loads, the second stage and its loads are pairs, the bias and the CMFB's fold are mirrors, and the three quads are choppers, all from the primitives' generators. The cascodes and the CMFB's sensing devices are single devices: a cascode's mismatch is divided by its gain, and each sensing native has a diode of its own under it, which a pair's shared source cannot give.
 
 | pin | use |
 |---|---|
-| `inp`, `inn` | inputs, at vcmi |
+| `inp`, `inn` | inputs, the summing nodes, at vcmi |
 | `outp`, `outn` | outputs, at vcmo; `outp` follows `inp` |
+| `vcmi` | input common-mode level, the ICMFB's reference |
 | `vcmo` | output common-mode level |
+| `icm` | ICMFB output, to the far plates of Cicm in p2; held at vcmo with them in p1 |
 | `ibias` | 1 uA sunk into the cell |
 | `chop`, `chopb` | chopper phases, straight while `chop` is high |
 | `cmfb` | CMFB control node, the control diode's gate |
 | `cmfb_load` | gates of the first-stage loads; joined to `cmfb` outside the cell, so that a bench can open the loop there |
 | `vdda`, `vss` | supply and ground |
 
-Every bench closes the loop through the differential output only, with a feedback factor of 1 and 2 pF on each output, and holds the input common mode at vcmi (design review R2, R18). The figures below are from `signoff sim signoff/cdc_frontend.toml BENCH --schematic` on 2026-12-19, over the seven corners, or over 40 mismatch samples at tt for psrr and offset.
+Every bench but icmloop closes the loop through the differential output only, with a feedback factor of 1 and 2 pF on each output, and holds the input common mode at vcmi and `icm` at vcmo (design review R2, R18). icmloop puts the OTA in the integrator: Cint of 3 pF per side, 0.15 pF of Cref, 6.7 pF of `sense` swapped between the summing nodes, and the two Cicm with their switches. It opens the ICMFB at `icm` by double injection in p2, then runs clocked full-span packets (0.25 pF driven by 1.2 V, 0.3 pC) of both signs with 3 mV of ICMFB offset of each sign. The residue is the common-mode error at the end of p2 that follows the packet, over the same error with the far plates held at vcmo; the level is where the offset and the amplifier's own imbalance move the regulated mean. Its post runs the behavioural loop at N = 1024 over plus and minus 0.25 pF with the corner's residue and levels. The figures below are from `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (each row's `/schematic` item, over the seven corners, or over 40 mismatch samples at tt for psrr and offset), and the per-corner values from its runs' logs.
 
 | bench | figure | least | greatest |
 |---|---|---|---|
-| loopgain | DC loop gain (dB) | 95.3 (ff_hot) | 99.0 (tt) |
-| loopgain | crossing (MHz) | 5.35 (ss_hot) | 7.49 (ff_cold) |
-| loopgain | phase margin (deg) | 71.7 (ff_cold) | 94.2 (ss_cold) |
-| cmloop | common-mode crossing (MHz) | 0.58 (ss_hot) | 0.96 (ff_cold) |
-| cmloop | phase margin (deg) | 83.8 (ff_hot) | 90.2 (ss_hot) |
-| headroom | least Vds - Vdsat at rest (mV) | 55.9 (ff_cold) | 81.3 (ss_hot) |
+| loopgain | DC loop gain (dB) | 95.2 (ff_hot) | 99.2 (tt) |
+| loopgain | crossing (MHz) | 5.53 (tt_hot) | 8.30 (ss_cold) |
+| loopgain | phase margin (deg) | 70.3 (ff_cold) | 98.7 (ss_cold) |
+| cmloop | common-mode crossing (MHz) | 0.67 (ss_hot) | 1.14 (ff_hot) |
+| cmloop | phase margin (deg) | 68.7 (ff_hot) | 84.6 (ss_cold) |
+| headroom | least Vds - Vdsat at rest (mV) | 56.1 (ff_cold) | 81.4 (ss_hot) |
 | headroom | output common mode at rest (V) | 0.564 (ff_hot) | 0.646 (ss_cold) |
-| headroom | OTA supply current without the ICMFB (uA) | 47.1 (ff_cold) | 47.6 (ff_hot) |
+| headroom | OTA supply current with its 1 uA reference (uA) | 52.4 (ff_hot) | 54.2 (ss_cold) |
 | noise | input noise, 1 kHz to 1 MHz, choppers held (uV) | 40.4 (tt_cold) | 63.5 (ff_hot) |
-| psrr | supply rejection at 1 kHz (dB) | 74.4 | 124.9 |
+| psrr | supply rejection at 1 kHz (dB) | 74.3 | 122.6 |
 | offset | chopped offset, 3 sigma about the mean (uV) | -202 | 183 |
-| offset | unchopped offset (mV) | -7.1 | 7.1 |
+| offset | unchopped offset, over the samples (mV) | -7.1 | 7.1 |
+| icmloop | ICMFB loop gain at 10 Hz (dB) | 31.2 (ff_hot) | 43.0 (ss_cold) |
+| icmloop | ICMFB crossing (MHz) | 2.88 (ff_hot) | 6.08 (ss_cold) |
+| icmloop | ICMFB phase margin (deg) | 75.3 (ff_cold) | 85.8 (ff_hot) |
+| icmloop | residue at the end of p2 | 0.019 (ss_cold) | 0.037 (ff_hot) |
+| icmloop | settled far plates, both offsets (V) | 0.405 (ff_hot) | 0.790 (ff_cold) |
+| icmloop | far plates' spare inside 0.3 to 0.9 V (mV) | 104.7 (ff_hot) | 153.0 (ss_hot) |
+| icmloop | transient peaks of the far plates (V) | 0.346 (ff_cold) | 0.935 (ss_cold) |
+| icmloop | regulated level with +3 mV and -3 mV of offset (mV) | -5.9 (ff_hot, -3 mV) | 7.1 (ss_cold, +3 mV) |
+| icmloop post | conversion error at N = 1024 with the residue (LSB) | 4.2 (tt_cold, ss_cold) | 7.2 (ff_hot) |
+| icmloop post | conversion error with the level alone (LSB) | 0.5 | 0.5 |
+
+The OTA's supply current, 52.4 to 54.2 uA with its reference, leaves the front end with the comparator's average of under 1 uA inside the specification's 60 uA, and is up to 1.2 uA over the plan's budget of 54 uA for both at ss_cold; the ICMFB takes 11.5 uA where the plan allowed 10. The ICMFB's residue meets R14's 0.05 at every corner; the sizing note's model, 1 / (1 + T) with the amplifier's gain at the top of the far plates' swing and the settling in p2, gives 0.014 to 0.024, and `tests/test_ota.py::test_icmfb_against_the_note` holds the bench within a factor of 2 of it at ss_hot. In the behavioural loop a residue r lowers the gain by r x `sense` / C_T, because `sense` carries its share of the common-mode error into each reset on the node that took the packet: 4.2 to 7.2 LSB at the ends of the span, against the stretch conversion row's 1 LSB (`miss:icmfb:gain_error`). The level does not matter: reset into `sense` under the swap it alternates in sign and cancels over a conversion, and the far plates stay more than 100 mV inside their swing with it.
 
 The chopped offset misses the stretch row of plus and minus 100 uV. What the choppers leave is the mismatch of the NMOS and PMOS cascodes, which sit after the output and load choppers: a millivolt at an NMOS cascode moves the input by about 37 uV through the output conductance of the folding node. With each output 0.3 V from vcmo, the whole swing of the plan, the weak-inversion sensing pairs follow the higher output, the common mode rises at the cold corners and the second-stage loads keep only 21 mV at ss and -40 C. Both are listed in `signoff/pending`.
 
@@ -87,14 +103,14 @@ Two facts of the kit's models shape the sizes. The kit's ngspice set-up asks for
 
 ## Design study
 
-The block's sizing is code that can be rerun for another sensor. `sensors/default.toml` describes the default sensor (2.0 pF nominal, 0.5 pF span, 1 MHz, N = 1024, 1.5 pF on the sense pin), and `python -m kirlo.design.sizing --sensor FILE` derives Cref, the trim unit and C-2C section, Cint, the ICMFB capacitors, the OTA's load in p2 and its crossing target, and the OTA's devices, currents and Cc from it. It prints the current budget, the headroom of every saturated device at the seven corners, the crossing at the slowest corner, the output pole against the crossing, the integrator step, the settling in p2, the kT/C noise against the LSB, the output common-mode loop's crossing against its extra poles, the phase margin with Cc as sized and halved, and the OTA's thermal noise. A sensor whose budgets do not close (60 uA for the OTA and comparator, say) is refused with the figures and a non-zero exit. `make sizing` writes the same note, and `doc/sizing.md` is the committed copy for the default sensor.
+The block's sizing is code that can be rerun for another sensor. `sensors/default.toml` describes the default sensor (2.0 pF nominal, 0.5 pF span, 1 MHz, N = 1024, 1.5 pF on the sense pin), and `python -m kirlo.design.sizing --sensor FILE` derives Cref, the trim unit and C-2C section, Cint, the ICMFB capacitors, the OTA's load in p2 and its crossing target, and the OTA's devices, currents and Cc from it. It prints the current budget, the headroom of every saturated device at the seven corners, the crossing at the slowest corner, the output pole against the crossing, the integrator step, the settling in p2, the kT/C noise against the LSB, the output common-mode loop's crossing against its extra poles, the phase margin with Cc as sized and halved, the OTA's thermal noise, and the ICMFB's transconductance, gain, time constant and residue in p2. A sensor whose budgets do not close (60 uA for the OTA and comparator, say) is refused with the figures and a non-zero exit. `make sizing` writes the same note, and `doc/sizing.md` is the committed copy for the default sensor.
 
 | module | content |
 |---|---|
 | `kirlo/design/resolution.py` | resolution of an incremental loop of any order (10 bits first order, 19 bits second order at N = 1024), checked against brute-force simulations of ideal loops |
-| `kirlo/design/gmid.py` | gm/Id, current density, gds and Vdsat of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the seven corners, swept with ngspice into `kirlo/design/tables` (`make tables`); CI re-simulates one point of each table |
+| `kirlo/design/gmid.py` | gm/Id, current density, gds (at 0.3 and 0.45 V of Vds) and Vdsat of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the seven corners, swept with ngspice into `kirlo/design/tables` (`make tables`); CI re-simulates one point of each table |
 | `kirlo/design/sizing.py` | the hand sizing, the OTA's parameters (`ota_params`) and the design note |
-| `kirlo/design/modulator.py` | the behavioural first-order incremental loop in the charge domain: sense and summing-node capacitances, the swap, the ICMFB with finite gain and its capacitors planned or switched, finite OTA gain, the C-2C weights and the comparator offset |
+| `kirlo/design/modulator.py` | the behavioural first-order incremental loop in the charge domain: sense and summing-node capacitances, the swap, the ICMFB with finite gain, its settling residue, its output's swing and its capacitors planned or switched, finite OTA gain and settling residue, the C-2C weights and the comparator offset |
 | `kirlo/kit.py` | the kit's model files of each corner, included directly for fast ngspice starts |
 
 ## Own checks

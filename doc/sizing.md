@@ -19,11 +19,11 @@ These figures come from `python -m kirlo.design.sizing` with `sensors/default.to
 | C-2C section | bridge 200 fF, shunt 100 fF a bit, series 200 fF, termination 100 fF |
 | C-2C weights, LSB first | 12.50, 25.00, 50.00 fF; with 8 fF on each inner node 11.65, 23.77, 48.73 fF |
 | trim DNL with 8 fF on each inner node | 0.27 LSB, the specification's limit is 0.5 |
-| ICMFB capacitors, switched | 750 fF per side |
-| far-plate step for the full span | 200 mV at cap_nom, 243 mV at cap_low with 3 mV of ICMFB offset |
-| summing node in p2 | 7.60 pF, feedback factor 0.283 |
-| OTA load in p2 | 2.30 pF per side: Cint in series with the summing node, 2.15 pF, the comparator's 50 fF and 100 fF of wiring |
-| crossing target | 5.00 MHz at the slowest corner: 0.02 of the step left after 450 ns of p2 asks 4.89 MHz, and the floor is 5 MHz |
+| ICMFB capacitors, switched | 1000 fF per side |
+| far-plate step for the full span | 150 mV at cap_nom, 183 mV at cap_low with 3 mV of ICMFB offset |
+| summing node in p2 | 7.85 pF, feedback factor 0.276 |
+| OTA load in p2 | 2.32 pF per side: Cint in series with the summing node, 2.17 pF, the comparator's 50 fF and 100 fF of wiring |
+| crossing target | 5.00 MHz at the slowest corner: 0.02 of the step left after 450 ns of p2 asks 5.00 MHz, and the floor is 5 MHz |
 | largest step on each side | 111 mV in one cycle, 300 mV of swing |
 
 ## Current budget at typical
@@ -33,11 +33,11 @@ These figures come from `python -m kirlo.design.sizing` with `sensors/default.to
 | reference and bias mirrors | 3.0 |
 | first-stage tail | 8.0 |
 | folding branches | 8.0 |
-| second stage, both sides | 24.0 |
+| second stage, both sides | 18.0 |
 | output CMFB | 3.0 |
-| ICMFB | 3.0 |
+| ICMFB | 11.5 |
 | comparator, average at 1 MHz | 1.0 |
-| total, against the specification's limit of 60 uA | 50.0 |
+| total, against the specification's limit of 60 uA | 52.5 |
 
 ## OTA devices
 
@@ -49,8 +49,8 @@ These figures come from `python -m kirlo.design.sizing` with `sensors/default.to
 | ncas | nfet_01v8_lvt | 32 / 2 in 16 | 4.00 | 0.125 |
 | pcas | pfet_01v8_lvt | 32 / 2 in 8 | 4.00 | 0.125 |
 | load | pfet_01v8_lvt | 8 / 2 in 8 | 4.00 | 0.500 |
-| second | nfet_01v8_lvt | 8 / 0.5 in 4 | 12.00 | 1.500 |
-| second_load | pfet_01v8_lvt | 192 / 4 in 48 | 12.00 | 0.062 |
+| second | nfet_01v8_lvt | 8 / 0.5 in 4 | 9.00 | 1.125 |
+| second_load | pfet_01v8_lvt | 144 / 4 in 36 | 9.00 | 0.062 |
 | sense | nfet_03v3_nvt | 0.42 / 0.9 in 1 | 0.25 | 0.595 |
 | sense_diode | nfet_03v3_nvt | 0.42 / 0.7 in 1 | 0.25 | 0.595 |
 | sense_tail | nfet_01v8_lvt | 2 / 4 in 4 | 0.50 | 0.250 |
@@ -59,22 +59,31 @@ These figures come from `python -m kirlo.design.sizing` with `sensors/default.to
 | sense_cascode | pfet_01v8_lvt | 8 / 2 in 2 | 1.00 | 0.125 |
 | sense_mirror | nfet_01v8_lvt | 4 / 4 in 8 | 1.00 | 0.250 |
 | control_cascode | pfet_01v8_lvt | 8 / 2 in 2 | 1.00 | 0.125 |
+| icm_tail | pfet_01v8_lvt | 96 / 4 in 24 | 6.00 | 0.062 |
+| icm_sense | pfet_01v8_lvt | 20 / 1 in 8 | 1.50 | 0.075 |
+| icm_replica | pfet_01v8_lvt | 40 / 1 in 16 | 3.00 | 0.075 |
+| icm_sink_out | nfet_01v8_lvt | 32 / 4 in 64 | 8.00 | 0.250 |
+| icm_sink_in | nfet_01v8_lvt | 14 / 4 in 28 | 3.50 | 0.250 |
+| icm_cascode_out | nfet_01v8_lvt | 40 / 2 in 20 | 5.00 | 0.125 |
+| icm_cascode_in | nfet_01v8_lvt | 4 / 2 in 2 | 0.50 | 0.125 |
+| icm_mirror_out | pfet_01v8_lvt | 10 / 2 in 10 | 5.00 | 0.500 |
+| icm_mirror_in | pfet_01v8_lvt | 1 / 2 in 1 | 0.50 | 0.500 |
 
-Cc is 1.60 pF at cap_nom and the nulling resistor 11.1 kOhm. The output pole is sized into 2.30 pF, the larger of the load in p2 and the 2 pF of the specification's unity-gain rows.
+Cc is 1.60 pF at cap_nom and the nulling resistor 14.0 kOhm. The output pole is sized into 2.32 pF, the larger of the load in p2 and the 2 pF of the specification's unity-gain rows.
 
 ## Crossing, output pole and settling
 
 | corner | gm1 (uS) | crossing (MHz) | gm2 (uS) | output pole over crossing | tau in p2 (ns) | residue after p2 | slope over slew rate | kT/C noise (fF of dC) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 63.8 | 6.34 | 220.0 | 2.40 | 88.7 | 6.25e-03 | 0.25 | 0.0066 |
-| tt_cold | 75.0 | 7.46 | 254.6 | 2.36 | 75.4 | 2.56e-03 | 0.30 | 0.0058 |
-| tt_hot | 55.4 | 5.51 | 181.5 | 2.28 | 102.1 | 1.22e-02 | 0.22 | 0.0076 |
-| ss_cold | 76.2 | 6.80 | 252.9 | 2.57 | 82.7 | 4.34e-03 | 0.30 | 0.0058 |
-| ss_hot | 56.2 | 5.01 | 180.4 | 2.49 | 112.2 | 1.81e-02 | 0.22 | 0.0076 |
-| ff_cold | 73.7 | 8.23 | 256.2 | 2.15 | 68.3 | 1.38e-03 | 0.31 | 0.0058 |
-| ff_hot | 54.4 | 6.08 | 182.6 | 2.08 | 92.5 | 7.69e-03 | 0.23 | 0.0076 |
+| tt | 63.8 | 6.34 | 174.8 | 1.89 | 90.7 | 7.02e-03 | 0.32 | 0.0067 |
+| tt_cold | 75.0 | 7.46 | 201.6 | 1.85 | 77.2 | 2.94e-03 | 0.37 | 0.0059 |
+| tt_hot | 55.4 | 5.51 | 143.2 | 1.78 | 104.5 | 1.35e-02 | 0.27 | 0.0077 |
+| ss_cold | 76.2 | 6.80 | 200.5 | 2.02 | 84.7 | 4.92e-03 | 0.34 | 0.0059 |
+| ss_hot | 56.2 | 5.01 | 142.5 | 1.95 | 114.9 | 1.99e-02 | 0.25 | 0.0077 |
+| ff_cold | 73.7 | 8.23 | 202.7 | 1.69 | 69.9 | 1.60e-03 | 0.41 | 0.0059 |
+| ff_hot | 54.4 | 6.08 | 143.8 | 1.62 | 94.6 | 8.61e-03 | 0.30 | 0.0077 |
 
-The slowest crossing is 5.01 MHz at ss_hot (target 5.00 MHz), and the output pole sits 2.15 times above the crossing at ff_cold (target 1.5). The integrator settles linearly in p2 when the step's initial slope stays under the slew rates of the tail into Cc and of the second stage into the load. What is left unsettled at the end of p2 is lost with the sense-node reset, in proportion to the packet, so it is a gain error that the signal and reference packets share and the count does not see. The kT/C noise is referred to dC over one conversion, against an LSB of 0.586 fF.
+The slowest crossing is 5.01 MHz at ss_hot (target 5.00 MHz), and the output pole sits 1.69 times above the crossing at ff_cold (target 1.5). The integrator settles linearly in p2 when the step's initial slope stays under the slew rates of the tail into Cc and of the second stage into the load. What is left unsettled at the end of p2 is lost with the sense-node reset, in proportion to the packet, so it is a gain error that the signal and reference packets share and the count does not see. The kT/C noise is referred to dC over one conversion, against an LSB of 0.586 fF.
 
 ## Output common-mode loop
 
@@ -90,19 +99,33 @@ The CMFB's sensing pairs give gm_n between them from their vcmo-side drains, eac
 | ff_cold | 1.23 | 21.8 | 6.2 | 14.5 | 17.1 |
 | ff_hot | 0.90 | 19.0 | 6.0 | 14.1 | 17.2 |
 
+## Input common-mode loop
+
+The ICMFB compares the mean of the summing nodes, through two PMOS devices at the input pair's current density, with a replica of both at vcmi, and folds the difference into NMOS sinks. A PMOS mirror of 10 to 1 multiplies the replica side onto the output, so G is 11 times the pair's gm against the replica. The output resistance is the mirror's output device, the NMOS side being cascoded, at the top of the far plates' swing (0.75 V), where the packet leaves least gain. In p2 the loop settles on everything else on the summing nodes, C_rest = 13.66 pF (`sense`, both Cref, both Cint and the gates on the summing nodes), with tau = C_rest / G, and holds them to 1 / (1 + T) with the feedback factor 2 Cicm / (2 Cicm + C_rest) = 0.128. The residue is exp(-t / tau) after 450 ns plus 1 / (1 + T); design review R14 allows 0.05. The ICMFB draws 11.5 uA: 6 uA of tail, 0.5 uA into the mirror and 5 uA out of it.
+
+| corner | G (uS) | amplifier gain | loop gain T | tau (ns) | residue |
+|---|---|---|---|---|---|
+| tt | 273 | 468 | 59.8 | 50.0 | 0.0166 |
+| tt_cold | 320 | 563 | 71.9 | 42.7 | 0.0137 |
+| tt_hot | 238 | 351 | 44.9 | 57.4 | 0.0222 |
+| ss_cold | 323 | 568 | 72.6 | 42.3 | 0.0136 |
+| ss_hot | 241 | 371 | 47.4 | 56.7 | 0.0210 |
+| ff_cold | 314 | 551 | 70.4 | 43.4 | 0.0140 |
+| ff_hot | 235 | 330 | 42.2 | 58.2 | 0.0236 |
+
 ## Phase margin and noise
 
-The differential loop's phase margin comes from a three-pole model into the benches' 2 pF: the dominant pole, the output pole, the nulling zero with Rz = 11.1 kOhm, and the pole of Rz with the first-stage node. With Cc halved, as in the planted fault, the zero moves up with the crossing and keeps most of its lead (design review R17). The input-referred thermal density counts the pair, the folding sinks and the loads on both sides, each as 4 k T gm^2 Vdsat / Id, the kit's channel noise at these densities.
+The differential loop's phase margin comes from a three-pole model into the benches' 2 pF: the dominant pole, the output pole, the nulling zero with Rz = 14.0 kOhm, and the pole of Rz with the first-stage node. With Cc halved, as in the planted fault, the zero moves up with the crossing and keeps most of its lead (design review R17). The input-referred thermal density counts the pair, the folding sinks and the loads on both sides, each as 4 k T gm^2 Vdsat / Id, the kit's channel noise at these densities.
 
 | corner | phase margin (deg) | with Cc halved (deg) | thermal noise (nV/sqrt(Hz)) |
 |---|---|---|---|
-| tt | 90.2 | 72.8 | 52.7 |
-| tt_cold | 95.3 | 76.8 | 42.0 |
-| tt_hot | 84.0 | 67.3 | 66.7 |
-| ss_cold | 97.6 | 79.6 | 41.3 |
-| ss_hot | 85.9 | 69.8 | 65.7 |
-| ff_cold | 92.8 | 73.7 | 42.7 |
-| ff_hot | 81.8 | 64.6 | 67.7 |
+| tt | 90.2 | 70.9 | 52.7 |
+| tt_cold | 95.9 | 75.4 | 42.0 |
+| tt_hot | 82.8 | 64.5 | 66.7 |
+| ss_cold | 98.7 | 78.4 | 41.3 |
+| ss_hot | 85.1 | 67.2 | 65.7 |
+| ff_cold | 92.9 | 72.1 | 42.7 |
+| ff_hot | 80.2 | 61.7 | 67.7 |
 
 ## Headroom
 
@@ -110,13 +133,13 @@ Least Vds - Vdsat of the saturated devices, with the folding nodes biased 100 mV
 
 | corner | least (mV) | device | tail | pair | sink | ncas | pcas | second | sense | sense_cascode |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 75 | load | 382 | 441 | 100 | 316 | 259 | 214 | 286 | 317 |
-| tt_cold | 75 | load | 269 | 606 | 100 | 387 | 272 | 233 | 398 | 329 |
-| tt_hot | 75 | load | 537 | 214 | 100 | 222 | 239 | 189 | 131 | 298 |
-| ss_cold | 75 | load | 188 | 695 | 100 | 411 | 263 | 232 | 438 | 325 |
-| ss_hot | 75 | load | 456 | 303 | 100 | 246 | 230 | 188 | 171 | 294 |
-| ff_cold | 75 | load | 349 | 517 | 100 | 362 | 279 | 233 | 357 | 332 |
-| ff_hot | 75 | load | 617 | 125 | 100 | 198 | 247 | 189 | 89 | 301 |
+| tt | 75 | load | 382 | 441 | 100 | 300 | 275 | 222 | 286 | 317 |
+| tt_cold | 75 | load | 269 | 606 | 100 | 373 | 285 | 238 | 398 | 329 |
+| tt_hot | 75 | load | 537 | 214 | 100 | 203 | 258 | 199 | 131 | 298 |
+| ss_cold | 75 | load | 188 | 695 | 100 | 398 | 276 | 238 | 438 | 325 |
+| ss_hot | 75 | load | 456 | 303 | 100 | 228 | 249 | 198 | 171 | 294 |
+| ff_cold | 75 | load | 349 | 517 | 100 | 349 | 292 | 239 | 357 | 332 |
+| ff_hot | 75 | load | 617 | 125 | 100 | 179 | 266 | 199 | 89 | 301 |
 
 ## Budgets that do not close
 
