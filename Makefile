@@ -4,7 +4,7 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv views gds spice lef update capreport sizing tables test centroid ringcheck check clean
+.PHONY: all venv views gds spice lef update capreport netcaps sizing tables test centroid ringcheck check clean
 
 all: views
 
@@ -33,6 +33,11 @@ capreport: gds
 	signoff extract signoff/cdc_frontend.toml cap_array
 	$(PY) -m kirlo.views.capreport build/extracted/cap_array.spice build/doc/cap_array.md
 
+# wiring capacitance of the OTA's differential nets, from signoff's extraction; fails past 2 percent
+netcaps: gds
+	signoff extract signoff/cdc_frontend.toml ota
+	$(PY) -m kirlo.views.netcaps build/extracted/ota.spice build/doc/ota_nets.md
+
 # design note from the sensor description and the gm/Id tables
 sizing: venv
 	$(PY) -m kirlo.design.sizing --doc build/doc/sizing.md > /dev/null
@@ -42,10 +47,10 @@ tables: venv
 	$(PY) -m kirlo.design.gmid
 
 # copy the rebuilt small views and reports over the committed ones
-update: spice lef capreport sizing
+update: spice lef capreport netcaps sizing
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
-	cp build/doc/cap_array.md build/doc/sizing.md doc/
+	cp build/doc/cap_array.md build/doc/ota_nets.md build/doc/sizing.md doc/
 
 test: views
 	$(PY) -m pytest
@@ -56,7 +61,7 @@ centroid: gds
 ringcheck: gds
 	$(PY) -m kirlo.checks.ring --catalog build/gds
 
-check: views capreport
+check: views capreport netcaps
 	@t0=$$(date +%s); $(PY) -m pytest; rc=$$?; echo "pytest: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 	@t0=$$(date +%s); signoff run signoff/cdc_frontend.toml; rc=$$?; echo "signoff run: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 

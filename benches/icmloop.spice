@@ -98,7 +98,7 @@ foreach run 0 1 2
   if $run = 2
     alter @voff[dc] = -3m
   end
-  tran 2n 8.5u
+  tran 10n 8.5u
   let error = (v(inp) + v(inn)) / 2 - 0.25
   meas tran e3 find error at=3.448u
   meas tran e4 find error at=4.448u

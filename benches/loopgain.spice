@@ -23,6 +23,8 @@ let out_cm = (v(outp) + v(outn)) / 2
 let first_cm = (v(xdut.o1p) + v(xdut.o1n)) / 2
 echo out_cm_v = $&out_cm
 echo first_cm_v = $&first_cm
+let idd = -1e6 * i(vdd)
+echo idd_ua = $&idd
 ac dec 40 1 1e9
 let t = -v(ret) / v(inj)
 let tdb = db(t)

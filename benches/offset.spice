@@ -22,7 +22,7 @@ set num_threads=1
 op
 let unchopped = 1e6 * (v(outp) - v(outn))
 echo unchopped_uv = $&unchopped
-tran 5n 20u
+tran 20n 20u
 let vod = v(outp) - v(outn)
 meas tran chopped avg vod from=12u to=20u
 let vos_uv = 1e6 * chopped

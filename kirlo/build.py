@@ -12,9 +12,8 @@ def main(argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     view, out = argv[0], Path(argv[1])
-    drawn = list(catalog.CELLS)
-    names = argv[2:] or (drawn + list(catalog.BLOCKS) if view == "spice" else drawn)
-    unknown = [n for n in names if n not in catalog.CELLS and not (view == "spice" and n in catalog.BLOCKS)]
+    names = argv[2:] or list(catalog.CELLS)
+    unknown = [n for n in names if n not in catalog.CELLS]
     if unknown:
         print(f"unknown cell: {' '.join(unknown)}", file=sys.stderr)
         return 2

@@ -13,6 +13,7 @@ from kirlo.circuits.ring import ring
 from kirlo.layout.caps import cap_array_layout
 from kirlo.layout.chopper import chopper_layout
 from kirlo.layout.mirror import cascode_mirror_layout, mirror_layout
+from kirlo.layout.ota import ota_layout
 from kirlo.layout.pair import pair_layout
 from kirlo.layout.ringcell import ring_layout
 
@@ -65,11 +66,8 @@ CELLS = _entries(
 )
 
 
-# blocks whose parameters come from the sizing of the default sensor; no layout yet
-BLOCKS = {"ota": ota}
-
-
 def block_params(name, sensor=None):
+    """Parameters of a block that the sizing derives from a sensor description, the default one without it."""
     from kirlo.design import sizing
 
     if name == "ota":
@@ -77,9 +75,11 @@ def block_params(name, sensor=None):
     raise KeyError(name)
 
 
+# the OTA from the sizing of the default sensor
+CELLS["ota"] = Entry("ota", block_params("ota"), ota, ota_layout)
+
+
 def circuit(name):
-    if name in BLOCKS:
-        return BLOCKS[name](name, block_params(name))
     entry = CELLS[name]
     return entry.circuit(name, entry.params)
 

@@ -30,19 +30,50 @@ def symmetric(counts):
     return half + middle + half[::-1]
 
 
+MOST_UNITS = 18         # longest row of a matched array before it is folded, in two-finger units
+
+
+def folds(units):
+    """Pairs of rows that a common-centroid pair of `units` units a device takes: 1, or an even number that
+    divides the units and keeps every row within MOST_UNITS."""
+    if units <= MOST_UNITS:
+        return 1
+    for count in range(2, units + 1, 2):
+        if units % count == 0 and units // count <= MOST_UNITS:
+            return count
+    return 1
+
+
 def pair_rows(pattern, units):
-    """Unit letters of each active row of a pair, bottom row first."""
+    """Unit letters of each active row of a pair, bottom row first.
+
+    A long common-centroid pair is folded into more row pairs, a row and its swapped copy in the lower half and
+    the same two mirrored about the middle in the upper half, so that every column holds both devices equally.
+    """
     if pattern == "cc":
-        first = ("ABBA" * units)[:units]
-        return [first, first.translate(str.maketrans("AB", "BA"))]
+        count = folds(units)
+        size = units // count
+        first = ("ABBA" * size)[:size]
+        other = first.translate(str.maketrans("AB", "BA"))
+        if count == 1:
+            return [first, other]
+        return [first, other] * (count // 2) + [other, first] * (count // 2)
     return [("ABBA" * units)[:2 * units]]
 
 
 def mirror_rows(pattern, reference, output):
-    """Unit letters of each active row of a mirror: A the reference, B the output."""
+    """Unit letters of each active row of a mirror: A the reference, B the output.
+
+    An interdigitated row longer than MOST_UNITS is drawn as two equal symmetric rows where both halves of the
+    counts allow one.
+    """
     if pattern == "cc":
         first = spread({"A": reference // 2, "B": output // 2})
         return [first, first[::-1]]
+    halves = {"A": reference // 2, "B": output // 2}
+    if (reference + output > MOST_UNITS and not reference % 2 and not output % 2
+            and sum(count % 2 for count in halves.values()) <= 1):
+        return [symmetric(halves)] * 2
     return [symmetric({"A": reference, "B": output})]
 
 
@@ -171,3 +202,27 @@ def cap_grid(groups, dummies):
         grid.append([None] * dummies + list(row) + [None] * dummies)
     grid += [[None] * columns for _ in range(dummies)]
     return grid
+
+
+ROW_FINGERS = 10        # most fingers of one single device in a row
+
+
+def device_rows(fingers, gate, drain, source, body, dummies=1, most=ROW_FINGERS):
+    """Gate and column nets of the rows of one device drawn on its own.
+
+    The fingers are spread over as few rows as hold at most `most` each, two-finger units first, so that every
+    row begins on the source and all but an odd last finger end on it too. `dummies` dummy fingers end every
+    row on both sides, each with both of its columns on the net beside it.
+    """
+    if fingers < 1 or most < 2:
+        raise ValueError(f"{fingers} fingers in rows of at most {most}")
+    count = -(-fingers // most)
+    units = fingers // 2
+    sizes = [2 * (units // count + (1 if k < units % count else 0)) for k in range(count)]
+    sizes[-1] += fingers % 2
+    rows = []
+    for size in sizes:
+        columns = [source if j % 2 == 0 else drain for j in range(size + 1)]
+        gates = [body] * dummies + [gate] * size + [body] * dummies
+        rows.append((gates, [source] * dummies + columns + [columns[-1]] * dummies))
+    return rows

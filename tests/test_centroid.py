@@ -5,8 +5,9 @@ import klayout.db as kdb
 import pytest
 
 from kirlo import catalog
-from kirlo.checks.centroid import (DUMMY, CheckError, ReadError, check, check_cell, check_units, gate_of, judge,
-                                   judge_plates, judge_units, main, read_devices, read_plates, read_units, rules)
+from kirlo.checks.centroid import (DUMMY, CheckError, ReadError, check, check_cell, check_units, gate_of, isolated,
+                                   judge, judge_plates, judge_units, main, read_devices, read_plates, read_units,
+                                   rules)
 from kirlo.layout.caps import cap_array_layout
 from kirlo.layout.pair import pair_layout, placement
 from kirlo.params import PairParams, RingParams
@@ -178,6 +179,56 @@ def test_cap_units_by_bottom_plate(units):
     for group, _ in units:
         found[group] = found.get(group, 0) + 1
     assert found == {**COUNTS, DUMMY: 32}
+
+
+# the OTA's matched subcells, each with its own parameters and the OTA's nets
+
+OTA_GROUPS = {"ref": 4, "tail": 2, "chin": 4, "pair": 2, "sink": 2, "chfold": 4, "chload": 4, "load": 2,
+              "second": 2, "sload": 2, "icms": 2, "fold": 2, "cc": 2}
+
+
+def ota_failures(path):
+    return "; ".join(check_cell(path, "ota", catalog.CELLS["ota"].params).line("ota").split(": ", 2)[2:])
+
+
+def test_ota_subcells_judged(built):
+    result = check_cell(built["ota"], "ota", catalog.CELLS["ota"].params)
+    assert result.passed, result.line("ota")
+    assert {name: len(part.centroids) for name, part in result.parts} == \
+        {f"ota_{key}": count for key, count in OTA_GROUPS.items()}
+    groups = {name: set(part.centroids) for name, part in result.parts}
+    assert groups["ota_pair"] == {"gp:pp,tail", "gn:pn,tail"}
+    assert groups["ota_cc"] == {"outp", "outn"}
+
+
+def test_ota_without_a_subcell_fails(built, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(built["ota"]))
+    second = layout.cell("ota_second").cell_index()
+    for instance in list(layout.cell("ota").each_inst()):
+        if instance.cell_index == second:
+            instance.delete()
+    path = tmp_path / "ota.gds"
+    layout.write(str(path))
+    assert ota_failures(path) == "no instance of ota_second"
+
+
+def test_ota_sink_end_dummy_cut_fails(built, tmp_path):
+    # the first finger of an active row of the sink loses its poly over the diffusion, which leaves the row
+    # starting on an active gate; both of that dummy's columns are on vss, so nothing else changes
+    layout = kdb.Layout()
+    layout.read(str(built["ota"]))
+    instance = next(i for i in layout.cell("ota").each_inst() if i.cell.name == "ota_sink")
+    devices = read_devices(isolated(layout, layout.cell("ota"), instance), "ota_sink", dummy="vss")
+    row = next(r for r in rows_of(devices) if any(group != DUMMY for group, _ in r))
+    assert row[0][0] == DUMMY and row[1][0] != DUMMY
+    shapes = layout.cell("ota_sink").shapes(layout.layer(*LAYERS["poly"]))
+    poly = kdb.Region(shapes) - kdb.Region(in_dbu(row[0][1]))
+    shapes.clear()
+    shapes.insert(poly)
+    path = tmp_path / "ota.gds"
+    layout.write(str(path))
+    assert ota_failures(path) == f"ota_sink: row at y {centre_y(row[0][1]):.4f} starts with an active gate"
 
 
 # synthetic faults on real gates
@@ -574,7 +625,7 @@ def test_empty_plate_list_fails():
     assert judge_plates([]).failures == ["no units"]
 
 
-@pytest.mark.parametrize("name", ["cap_array", "chopper_nvt"])
+@pytest.mark.parametrize("name", ["cap_array", "chopper_nvt", "ota"])
 def test_unreadable_array_fails(tmp_path, name):
     for path in (tmp_path / "absent.gds", CASES / "garbled.gds"):
         with pytest.raises(ReadError):

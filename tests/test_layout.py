@@ -30,13 +30,15 @@ def test_origin_and_ports(cells, name):
     for label in ("li1.label", "met1.label", "met3.label", "met4.label"):
         for shape in canvas.cell.shapes(canvas.layer(label)).each():
             labelled.add(shape.text.string)
-    assert labelled == set(ports)
+    # a block also labels its inner nets, by their names in the schematic
+    assert labelled - canvas.internal == set(ports)
+    assert canvas.internal <= set(catalog.circuit(name).nets()) - set(ports)
 
 
 @pytest.mark.parametrize("name", sorted(catalog.CELLS))
 def test_committed_lef_is_the_generated_one(cells, name):
     canvas, ports = cells[name]
-    assert (LEF / f"{name}.lef").read_text() == lef_text(canvas.layout, canvas.cell, ports)
+    assert (LEF / f"{name}.lef").read_text() == lef_text(canvas.layout, canvas.cell, ports, internal=canvas.internal)
 
 
 def test_lef_pins_and_size(cells):
@@ -111,3 +113,60 @@ def test_cap_array_plane_follows_groups():
             assert under.is_empty()
         else:
             assert under.area() == box.area()
+
+
+def test_inner_net_label_stays_out_of_the_pins():
+    canvas = Canvas("inner")
+    canvas.rect("met1", 0, 0, 1, 1)
+    canvas.rect("met1", 2, 0, 3, 1)
+    canvas.label("met1", "a", 0.5, 0.5)
+    canvas.label("met1", "x", 2.5, 0.5)
+    text = lef_text(canvas.layout, canvas.cell, ["a"], internal={"x"})
+    assert "PIN x" not in text
+    assert "OBS\n    LAYER met1 ;\n      RECT 2.000 0.000 3.000 1.000 ;" in text
+
+
+@pytest.mark.parametrize("one, other", [("inp", "inn"), ("pp", "pn"), ("fp", "fn"), ("o1p", "o1n"), ("outp", "outn")])
+def test_ota_halves_see_the_same_wiring(cells, one, other):
+    # the top cell's own met3, via3 and met4 of each net, named by its labels, mirrored about the cell's centre
+    canvas, _ = cells["ota"]
+    shapes = kdb.RecursiveShapeIterator(canvas.layout, canvas.cell, [])
+    shapes.max_depth = 0
+    l2n = kdb.LayoutToNetlist(shapes)
+    names = ("met3", "via3", "met4")
+    metals = [l2n.make_layer(canvas.layer(name), name) for name in names]
+    for layer in metals:
+        l2n.connect(layer)
+    l2n.connect(metals[0], metals[1])
+    l2n.connect(metals[1], metals[2])
+    for name, layer in (("met3.label", metals[0]), ("met4.label", metals[2])):
+        l2n.connect(layer, l2n.make_text_layer(canvas.layer(name), name))
+    l2n.extract_netlist()
+    top = l2n.netlist().circuit_by_name("ota")
+    centre = canvas.cell.bbox().center().x
+    flip = kdb.Trans(kdb.Trans.M90, 2 * centre, 0)
+    for name, layer in zip(names, metals):
+        first = l2n.shapes_of_net(top.net_by_name(one), layer, True)
+        second = l2n.shapes_of_net(top.net_by_name(other), layer, True)
+        assert not first.is_empty()
+        assert (first.transformed(flip) ^ second).is_empty(), name
+
+
+def test_split_array_groups_and_ports():
+    from kirlo.layout.caps import split_array_layout
+    from kirlo.params import CapArrayParams
+
+    canvas, ports = split_array_layout("split_test", CapArrayParams(unit=2.0, groups=(4, 4)))
+    assert ports == ["ta", "tb", "ba", "bb", "b"]
+    # two active rows of four units and a ring of dummies: 4 rows of 6
+    assert layer(canvas, "capm").count() == 24
+    labelled = {shape.text.string for shape in canvas.cell.shapes(canvas.layer("met3.label")).each()}
+    assert labelled == {"ta", "tb", "ba", "bb"}
+
+
+def test_split_array_needs_two_equal_groups():
+    from kirlo.layout.caps import split_array_layout
+    from kirlo.params import CapArrayParams
+
+    with pytest.raises(ValueError, match="two groups of the same unit count"):
+        split_array_layout("split_bad", CapArrayParams(unit=2.0, groups=(4, 2)))

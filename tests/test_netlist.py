@@ -12,7 +12,7 @@ def test_hdl21_is_installed():
     assert hdl21_available(), "the venv lacks hdl21 or sky130-hdl21; run make"
 
 
-NETLISTED = sorted(catalog.CELLS) + sorted(catalog.BLOCKS)
+NETLISTED = sorted(catalog.CELLS)
 
 
 @pytest.mark.parametrize("name", NETLISTED)

@@ -164,6 +164,14 @@ def test_pair_headroom_against_the_note(design, tmp_path):
     assert found["hr0_pair_ma"] * 1e-3 == pytest.approx(dict(design.headroom["ff_hot"])["pair"], abs=0.02)
 
 
+@pytest.mark.parametrize("corner", ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
+def test_headroom_rows_on_the_schematic(tmp_path, corner):
+    """Stands in for the headroom rows on the extraction, whose devices signoff renumbers; the extraction adds
+    no wiring resistance, so its operating point is the schematic's."""
+    found = benches.run("headroom", corner, tmp_path, ["least_mv", "state_least_mv"])
+    assert found["least_mv"] >= 50 and found["state_least_mv"] >= 50
+
+
 def test_icmfb_against_the_note(design, tmp_path):
     found = benches.run("icmloop", "ss_hot", tmp_path, ["residue", "icm_ugf_mhz"])
     icm = design.icmfb["ss_hot"]

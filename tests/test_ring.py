@@ -252,3 +252,38 @@ def test_reported_size_and_contacts_by_hand(built):
     loop = result.loops[0]
     assert (loop.kind, round(loop.width, 3), round(loop.height, 3)) == ("p", 4.68, 4.68)
     assert (loop.licon, loop.mcon) == (34, 34)
+
+
+# each gate in a ring that taps its body
+
+def gated(implant, kind):
+    """The test ring of this kind around one gate under the given implant."""
+    canvas = ring(kind=kind)
+    canvas.rect("poly", 3.5, 0.8, 3.85, 2.2)
+    canvas.rect(implant, 0.8, 0.8, 7.2, 2.2)
+    return canvas
+
+
+@pytest.mark.parametrize("implant, kind", [("nsdm", "p"), ("psdm", "n")])
+def test_gate_in_its_body_ring_passes(tmp_path, implant, kind):
+    result = judged(gated(implant, kind), tmp_path)
+    assert result.passed, result.failures
+
+
+@pytest.mark.parametrize("implant, kind, text", [("nsdm", "n", "n gate in a n ring"),
+                                                 ("psdm", "p", "p gate in a p ring")])
+def test_gate_in_the_other_ring_fails(tmp_path, implant, kind, text):
+    assert failures(gated(implant, kind), tmp_path) == f"{text}, first at 3.675,1.500"
+
+
+def test_gate_without_implant_fails(tmp_path):
+    canvas = ring()
+    canvas.rect("poly", 3.5, 0.8, 3.85, 2.2)
+    assert failures(canvas, tmp_path) == "gate with no psdm or nsdm, first at 3.675,1.500"
+
+
+def test_innermost_ring_decides(tmp_path):
+    # an n gate in an n ring fails even inside a p ring that taps the substrate
+    canvas = gated("nsdm", "n")
+    tap_ring(canvas, Box(-2, -2, 10, 5), "p", WIDTH, 0.5)
+    assert failures(canvas, tmp_path) == "n gate in a n ring, first at 3.675,1.500"

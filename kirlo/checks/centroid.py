@@ -9,8 +9,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from kirlo.checks import gds
-from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, MirrorParams, PairParams,
-                          RingParams)
+from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, MirrorParams, OtaParams,
+                          PairParams, RingParams)
 from kirlo.tech import LAYERS, GRID
 
 TOLERANCE = GRID / 2
@@ -307,6 +307,12 @@ def judge_plates(plates, planes=None, shield=False):
 
 
 def read_layout(path, cell_name):
+    """The layout and the cell, from a GDS file or from a layout already read."""
+    if isinstance(path, kdb.Layout):
+        cell = path.cell(cell_name)
+        if cell is None:
+            raise ReadError(f"no cell {cell_name} in the layout")
+        return path, cell
     return gds.read_layout(path, cell_name, ReadError)
 
 
@@ -488,7 +494,10 @@ def check_units(path, cell_name, counts=None, planes=None, shield=False, dummy="
 
 
 def rules(params):
-    """How a catalogued cell is checked: ("mos", options), ("caps", options), or None for a ring cell."""
+    """How a catalogued cell is checked: ("mos", options), ("caps", options), ("block", {}) for a block whose
+    matched subcells are judged one by one, or None for a ring cell."""
+    if isinstance(params, OtaParams):
+        return "block", {}
     if isinstance(params, CapArrayParams):
         return "caps", {"counts": {f"c{k}": n for k, n in enumerate(params.groups)},
                         "planes": {f"c{k}": flag for k, flag in enumerate(params.planes)},
@@ -501,6 +510,75 @@ def rules(params):
     if isinstance(params, RingParams):
         return None
     raise CheckError(f"no centroid rule for {type(params).__name__}")
+
+
+@dataclass
+class BlockResult:
+    """The results of a block's matched subcells, each under its cell name."""
+    parts: list = field(default_factory=list)      # (subcell, Result)
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures and all(result.passed for _, result in self.parts)
+
+    def line(self, cell):
+        if not self.passed:
+            reasons = self.failures + [f"{name}: {reason}" for name, result in self.parts
+                                       for reason in result.failures]
+            return f"{cell}: centroid FAIL: " + "; ".join(reasons)
+        parts = "; ".join(f"{name} {len(result.centroids)} groups of {result.actives} {result.kind}"
+                          for name, result in self.parts)
+        return f"{cell}: centroid pass ({len(self.parts)} matched subcells: {parts})"
+
+
+def isolated(layout, top, instance):
+    """A layout holding the instance's cell alone, with the top cell's labels that fall on it.
+
+    The labels name the subcell's nets as the block does, so it is judged with the block's nets.
+    """
+    inner = layout.cell(instance.cell_index)
+    copy = kdb.Layout()
+    copy.dbu = layout.dbu
+    cell = copy.create_cell(inner.name)
+    cell.copy_tree(inner)
+    back = instance.trans.inverted()
+    area = instance.bbox()
+    for name in LABELS.values():
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        target = cell.shapes(copy.layer(*LAYERS[name]))
+        for shape in top.shapes(index).each():
+            if shape.is_text() and area.contains(kdb.Point(shape.text.x, shape.text.y)):
+                target.insert(shape.text.transformed(back))
+    return copy
+
+
+def check_block(path, cell_name, cells):
+    """Judge each matched subcell of a block in every place where the block holds it.
+
+    cells lists (subcell name, its parameters, net of its dummies, block net of each group that rules() names).
+    """
+    layout, top = read_layout(path, cell_name)
+    result = BlockResult()
+    for name, params, dummy, nets in cells:
+        kind, options = rules(params)
+        options = {key: {nets.get(group, group): value for group, value in rule.items()} if isinstance(rule, dict)
+                   else rule for key, rule in options.items()}
+        cell = layout.cell(name)
+        places = [] if cell is None else [i for i in top.each_inst() if i.cell_index == cell.cell_index()]
+        if not places:
+            result.failures.append(f"no instance of {name}")
+            continue
+        for instance in places:
+            copy = isolated(layout, top, instance)
+            if kind == "caps":
+                part = check_units(copy, name, dummy=dummy, **options)
+            else:
+                part = check(copy, name, dummy=dummy, **options)
+            result.parts.append((name, part))
+    return result
 
 
 def check_cell(path, cell_name, params):
@@ -516,6 +594,9 @@ def check_cell(path, cell_name, params):
                 raise CheckError(f"ring cell {cell_name} holds {' over '.join(layers)} shapes")
         return None
     kind, options = mode
+    if kind == "block":
+        from kirlo.layout.ota import matched
+        return check_block(path, cell_name, matched(cell_name, params))
     if kind == "caps":
         return check_units(path, cell_name, **options)
     return check(path, cell_name, **options)

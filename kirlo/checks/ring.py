@@ -107,6 +107,7 @@ class Judge:
         for polygon in loops:
             self.result.loops.append(self.loop(polygon))
         self.contents(guard, self.result.loops[0].kind)
+        self.wells(loops)
         return self.result
 
     def loop(self, polygon):
@@ -229,6 +230,29 @@ class Judge:
         for name, region in parts.items():
             outside = region.not_inside(inside)
             self.tell(f"{name} not inside the guard ring", list((outside - inside).each()))
+
+    def wells(self, loops):
+        """Each gate in the innermost ring around it, which must tap its body: p for n gates, n for p gates."""
+        layers = self.layers
+        holes = sorted(((kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0)))), summary.kind)
+                        for polygon, summary in zip(loops, self.result.loops)), key=lambda item: item[0].area())
+        wrong, bare = {}, []
+        for gate in (layers["poly"] & layers["diff"]).each():
+            region = kdb.Region(gate)
+            if not (region & layers["psdm"]).is_empty():
+                kind = "p"
+            elif not (region & layers["nsdm"]).is_empty():
+                kind = "n"
+            else:
+                bare.append(gate)
+                continue
+            ring = next((ring for hole, ring in holes if not region.inside(hole).is_empty()), None)
+            if ring != ("n" if kind == "p" else "p"):
+                wrong.setdefault((kind, ring), []).append(gate)
+        self.tell("gate with no psdm or nsdm", bare)
+        for (kind, ring), gates in sorted(wrong.items(), key=lambda item: (item[0][0], str(item[0][1]))):
+            where = f"in a {ring} ring" if ring else "in no ring"
+            self.tell(f"{kind} gate {where}", gates)
 
 
 def least_width(hole, outline):

@@ -1,7 +1,9 @@
 """Dummy devices of a drawn array, from the same row nets that the layout draws."""
 
+from dataclasses import replace
+
 from kirlo.netlist import Mos
-from kirlo.patterns import fingers_by_device
+from kirlo.patterns import device_rows, fingers_by_device
 
 
 def dummy_devices(device, body, rows, dummy_rows=0):
@@ -25,3 +27,16 @@ def dummy_devices(device, body, rows, dummy_rows=0):
         pins = {"d": one, "g": body, "s": other, "b": body}
         devices.append(Mos(f"MD{k}", device, pins, round(wf * count, 6), l, count))
     return devices
+
+
+def single_rows(mos):
+    """(gates, columns, l, finger width) of each row of a device drawn on its own, a netlist Mos."""
+    pins = mos.pins
+    wf = round(mos.w / mos.nf, 6)
+    return [row + (mos.l, wf) for row in device_rows(mos.nf, pins["g"], pins["d"], pins["s"], pins["b"])]
+
+
+def single_dummies(mos):
+    """The end dummies of a single device's rows, named after it."""
+    return [replace(dummy, name=f"{mos.name}_{dummy.name}")
+            for dummy in dummy_devices(mos.device, mos.pins["b"], single_rows(mos))]

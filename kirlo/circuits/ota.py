@@ -2,6 +2,7 @@
 through both stages, and its bias from ibias."""
 
 from kirlo.circuits.chopper import chopper
+from kirlo.circuits.dummies import single_dummies
 from kirlo.circuits.mirror import cascode_mirror, mirror
 from kirlo.circuits.pair import pair
 from kirlo.netlist import Circuit, Mim, Mos
@@ -26,7 +27,12 @@ def _chopper(circuit, prefix, params, ip, in_, op, on, ck, ckb, b):
 def ota(name, params):
     p = params
     circuit = Circuit(name, list(PORTS))
-    add = circuit.devices.append
+
+    # a single device is drawn in rows of its own, each ended by a dummy finger on both sides
+    def add(device):
+        circuit.devices.append(device)
+        if isinstance(device, Mos):
+            circuit.devices.extend(single_dummies(device))
 
     # bias: ibias under its cascode, a cascoded copy that feeds the PMOS diode, and a plain one for vbpc
     circuit.place(cascode_mirror("ref", p.reference), "ref",

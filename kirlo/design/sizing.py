@@ -883,7 +883,7 @@ def ota_params(sizing):
         startup=plain("nfet_01v8_lvt", STARTUP),
         icm_tail=mos("icm_tail"),
         icm_sense=PairParams("pfet_01v8_lvt", round(d["icm_sense"].width, 6), d["icm_sense"].length,
-                             d["icm_sense"].fingers, ring=p_ring, pattern="id"),
+                             d["icm_sense"].fingers, ring=p_ring, pattern="cc"),
         icm_replica=mos("icm_replica"), icm_sink_out=mos("icm_sink_out"), icm_sink_in=mos("icm_sink_in"),
         icm_cascode_out=mos("icm_cascode_out"), icm_cascode_in=mos("icm_cascode_in"),
         icm_mirror_out=mos("icm_mirror_out"), icm_mirror_in=mos("icm_mirror_in"),

@@ -5,6 +5,7 @@ other across their source/drain tracks. Each row reaches only its own tracks, ex
 whose one track lies in the middle of the pair's track band.
 """
 
+import math
 from dataclasses import dataclass, field
 
 from kirlo.layout.draw import Canvas
@@ -52,6 +53,7 @@ class ArraySpec:
     dummy_rows: int = 0            # full dummy rows below and above
     guard_net: str = "guard"       # outer ring of a double ring
     labels: dict = field(default_factory=dict)   # net: label text, where it differs
+    bus_grid: float = None         # buses on multiples of this pitch from the diffusion's centre
 
 
 def _first_seen(items, leave_out=()):
@@ -201,6 +203,9 @@ def draw_array(spec):
 
     # buses on met3, nearest first on each side
     x_left, x_right = region.x0 - BUS_OFFSET, region.x1 + BUS_OFFSET
+    if spec.bus_grid:
+        half = math.ceil((region.width / 2 + BUS_OFFSET) / spec.bus_grid - 1e-9) * spec.bus_grid
+        x_left, x_right = region.cx - half, region.cx + half
     bus_x = {}
     count = {"left": 0, "right": 0}
     for net, sides in spec.buses.items():

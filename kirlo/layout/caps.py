@@ -5,6 +5,8 @@ met4 mesh (the common top plate) under a grounded met5 shield. Each bottom plate
 into the channel below its row, where one met2 track per group runs to that group's met3 bus.
 """
 
+import math
+
 import klayout.db as kdb
 
 from kirlo.layout.draw import Box, Canvas
@@ -18,6 +20,7 @@ GAP_X = 1.60            # capm to capm across a column gap
 CHANNEL_MARGIN = 0.30   # plate edge to the ground track
 TAB = 0.40              # bottom-plate tab width
 LINK = 1.00             # met4 link width in the top-plate mesh
+SPINE = 0.80            # met4 spine between two columns, 0.4 from the wide squares on both sides
 BUS_WIDTH = 0.40
 BUS_PITCH = 0.90
 BUS_OFFSET = 1.90       # first bus centre left of the array
@@ -203,3 +206,133 @@ def cap_array_layout(name, params, body="b", top="top"):
     cv.finish()
     ports = [top] + nets + [body] + (["guard"] if params.ring.kind == "double" else [])
     return cv, ports
+
+
+def split_array_layout(name, params, tops=("ta", "tb"), bottoms=("ba", "bb"), body="b", bus_grid=None):
+    """Two capacitors of equal unit count in one array, each with its own top and bottom plate.
+
+    params is a CapArrayParams with two equal groups. Two active rows hold the units as ABBA over BAAB, so both
+    groups share a centroid, inside a ring of dummy units. Group A's bottom plates reach their bus on the left
+    and group B's on the right. The top plates drop met4 stubs into the channels: A into the channels below and
+    above the active rows, joined by a spine on the left, and B into the middle channel, which runs out on the
+    right. With bus_grid the buses lie on multiples of it from the array's centre. Returns the canvas and the
+    port names: the top plates, the bottom plates and the ring.
+    """
+    count = params.groups[0]
+    if len(params.groups) != 2 or params.groups[1] != count:
+        raise ValueError(f"{name}: two groups of the same unit count, not {params.groups}")
+    d = params.dummies
+    columns = count + 2 * d
+    rows = 2 + 2 * d
+    first = ("ABBA" * count)[:count]
+    grid = [[None] * columns for _ in range(rows)]
+    for r, letters in ((d, first), (d + 1, first.translate(str.maketrans("AB", "BA")))):
+        for c, letter in enumerate(letters):
+            grid[r][d + c] = "AB".index(letter)
+    g = Grid(params.unit, rows, columns, params.groups)
+    cv = Canvas(name)
+    tab_x = 0.25 * params.unit
+    array = Box(0, 0, (columns - 1) * g.pitch_x + params.unit, rows * g.pitch_y)
+    half = LINK / 2
+
+    # the groups swap tracks from one channel to the next, so that each runs beside the ground track once
+    def lane(row, group):
+        return group if (row - d) % 2 == 0 else 1 - group
+
+    # units and their tabs
+    spans = {}
+    for r in range(rows):
+        for c in range(columns):
+            box = g.capm(r, c)
+            group = grid[r][c]
+            _unit(cv, box, group is not None)
+            _tab(cv, box, box.x0 + tab_x, g.ground_y(r) if group is None else g.track_y(r, lane(r, group)))
+            if group is not None:
+                x0, x1 = spans.get((r, group), (box.x0 + tab_x, box.x0 + tab_x))
+                spans[(r, group)] = (min(x0, box.x0 + tab_x), max(x1, box.x0 + tab_x))
+
+    # top plates: a stub from every active unit into the channel that holds its group's met4 bus
+    def channel(r):
+        return snap((g.capm(r - 1, 0).y1 + g.capm(r, 0).y0) / 2)
+
+    low, middle, high = channel(d), channel(d + 1), channel(d + 2)
+    reach = {}
+    for r in (d, d + 1):
+        for c in range(d, columns - d):
+            box = g.capm(r, c)
+            group = grid[r][c]
+            y = middle if group == 1 else (low if r == d else high)
+            cv.rect("met4", box.cx - half, min(y, box.cy), box.cx + half, max(y, box.cy))
+            x0, x1 = reach.get(y, (box.cx, box.cx))
+            reach[y] = (min(x0, box.cx), max(x1, box.cx))
+    spine = snap(g.capm(d, d).x0 - GAP_X / 2)
+    cv.rect("met4", spine - SPINE / 2, low - half, spine + SPINE / 2, high + half)
+    step = BUS_PITCH
+    offset = array.width / 2 + BUS_OFFSET
+    if bus_grid:
+        step = math.ceil(BUS_PITCH / bus_grid - 1e-9) * bus_grid
+        offset = math.ceil(offset / bus_grid - 1e-9) * bus_grid
+    plate = {bottoms[0]: snap(array.cx - offset), bottoms[1]: snap(array.cx + offset)}
+    exits = {tops[0]: snap(plate[bottoms[0]] - step), tops[1]: snap(plate[bottoms[1]] + step)}
+    for y in (low, high):
+        cv.rect("met4", spine, y - half, reach[y][1] + half, y + half)
+    cv.rect("met4", exits[tops[0]] - half, middle - half, spine, middle + half)
+    cv.rect("met4", reach[middle][0] - half, middle - half, exits[tops[1]] + half, middle + half)
+
+    # ground tracks to the plane at both ends, group tracks to their buses
+    via2_reach = R["via2.size"] / 2 + R["met2.via2.enclose.end"]
+    via_reach = R["via.size"] / 2 + R["met2.via.enclose.end"]
+    ground_x = (-0.8, array.x1 + 0.8)
+    for r in range(rows):
+        y = g.ground_y(r)
+        cv.rect("met2", ground_x[0] - via_reach, y - TRACK / 2, ground_x[1] + via_reach, y + TRACK / 2)
+        for x in ground_x:
+            cut(cv, "via", x, y, R["via.size"])
+    bus_span = {}
+    for (r, group), (x0, x1) in spans.items():
+        net = bottoms[group]
+        y = g.track_y(r, lane(r, group))
+        x = plate[net]
+        cv.rect("met2", min(x, x0) - via2_reach, y - TRACK / 2, max(x, x1) + via2_reach, y + TRACK / 2)
+        cut(cv, "via2", x, y, R["via2.size"])
+        lo, hi = bus_span.get(net, (y, y))
+        bus_span[net] = (min(lo, y), max(hi, y))
+    via2_cover = R["via2.size"] / 2 + R["met3.via2.enclose"]
+    via3_cover = R["via3.size"] / 2 + R["met3.via3.enclose.end"]
+    buses = {}
+    for net, (lo, hi) in bus_span.items():
+        buses[net] = cv.rect("met3", plate[net] - BUS_WIDTH / 2, snap(lo - via2_cover),
+                             plate[net] + BUS_WIDTH / 2, snap(hi + via2_cover))
+    for net, x in exits.items():
+        cut(cv, "via3", x, middle, R["via3.size"])
+        buses[net] = cv.rect("met3", x - BUS_WIDTH / 2, snap(min(low, middle - via3_cover)),
+                             x + BUS_WIDTH / 2, snap(max(high, middle + via3_cover)))
+
+    # ground posts at the corners, shield above, plane below
+    corner = 2.4
+    left = min(array.x0 - corner, min(exits.values()) - 1.5)
+    right = max(array.x1 + corner, max(exits.values()) + 1.5)
+    posts = [(left, array.y0 - corner), (right, array.y0 - corner), (left, array.y1 + corner),
+             (right, array.y1 + corner)]
+    for x, y in posts:
+        _post(cv, snap(x), snap(y))
+    shield = Box(posts[0][0] - POST / 2, posts[0][1] - POST / 2, posts[3][0] + POST / 2, posts[3][1] + POST / 2)
+    cv.box("met5", shield)
+    cv.box("met1", shield)
+
+    # guard ring, joined to the plane by met1 bridges on every side
+    inner = cv.bbox().grow(RING_CLEARANCE)
+    _, ring_labels = guard(cv, inner, params.ring, "n", {"inner": body, "outer": "guard"})
+    width = 2.0
+    for x0, y0, x1, y1 in ((inner.x0, shield.cy - width, shield.x0, shield.cy + width),
+                           (shield.x1, shield.cy - width, inner.x1, shield.cy + width),
+                           (shield.cx - width, inner.y0, shield.cx + width, shield.y0),
+                           (shield.cx - width, shield.y1, shield.cx + width, inner.y1)):
+        cv.rect("met1", x0, y0, x1, y1)
+
+    for net, box in buses.items():
+        cv.label("met3", net, box.cx, box.cy)
+    for net, (x, y) in ring_labels:
+        cv.label("met1", net, x, y)
+    cv.finish()
+    return cv, list(tops) + list(bottoms) + [body]

@@ -46,6 +46,7 @@ class Canvas:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.name = name
+        self.internal = set()      # labels of nets that are not ports
         self._index = {}
 
     def layer(self, name):

@@ -4,7 +4,7 @@ from kirlo.layout.array import ArraySpec, RowSpec, draw_array
 from kirlo.patterns import mirror_rows, unit_row
 
 
-def mirror_layout(name, params, body="b", guard="guard"):
+def mirror_layout(name, params, body="b", guard="guard", bus_grid=None):
     reference, output = params.units
     nets = {"gate": {"A": "iin", "B": "iin"}, "drain": {"A": "iin", "B": "out"}, "source": {"A": "s", "B": "s"}}
     rows = []
@@ -15,11 +15,11 @@ def mirror_layout(name, params, body="b", guard="guard"):
     spec = ArraySpec(
         name=name, device=params.device, rows=rows, body=body, ring=params.ring, polarity=params.mos.polarity,
         buses={"s": ["left", "right"], "iin": ["left"], "out": ["right"]}, ports=ports, shared="s",
-        dummy_rows=params.dummies if params.pattern == "cc" else 0, guard_net=guard)
+        dummy_rows=params.dummies if params.pattern == "cc" else 0, guard_net=guard, bus_grid=bus_grid)
     return draw_array(spec), ports
 
 
-def cascode_mirror_layout(name, params, body="b", guard="guard"):
+def cascode_mirror_layout(name, params, body="b", guard="guard", bus_grid=None):
     """Lower devices in the bottom rows, cascodes in the rows above, with the cascode gates on vcas."""
     lower = {"gate": {"A": "iin", "B": "iin"}, "drain": {"A": "x", "B": "y"}, "source": {"A": "s", "B": "s"}}
     upper = {"gate": {"A": "vcas", "B": "vcas"}, "drain": {"A": "iin", "B": "out"}, "source": {"A": "x", "B": "y"}}
@@ -34,5 +34,6 @@ def cascode_mirror_layout(name, params, body="b", guard="guard"):
         name=name, device=params.device, rows=rows, body=body, ring=params.ring, polarity=params.mos.polarity,
         buses={"s": ["left", "right"], "x": ["left"], "iin": ["left"], "vcas": ["left"], "y": ["right"],
                "out": ["right"]},
-        ports=ports, shared="s", dummy_rows=params.dummies if params.pattern == "cc" else 0, guard_net=guard)
+        ports=ports, shared="s", dummy_rows=params.dummies if params.pattern == "cc" else 0, guard_net=guard,
+        bus_grid=bus_grid)
     return draw_array(spec), ports

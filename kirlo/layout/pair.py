@@ -30,14 +30,14 @@ def placement(params):
     return fingers
 
 
-def pair_layout(name, params, body="b", guard="guard"):
+def pair_layout(name, params, body="b", guard="guard", bus_grid=None):
     """Draw the pair. Returns the canvas and the port names."""
     mosp = params.mos
     rows = []
     for index, letters in enumerate(pair_rows(params.pattern, params.units)):
         gates, columns = unit_row(letters, params.dummies, body, **PAIR_NETS)
         # this order makes the common-centroid pair symmetric under a half turn that swaps A and B
-        if index == 0:
+        if index % 2 == 0:
             sd_order, gate_order = ["db", "da"], ["gb", "ga"]
         else:
             sd_order, gate_order = ["da", "db"], ["ga", "gb"]
@@ -48,5 +48,6 @@ def pair_layout(name, params, body="b", guard="guard"):
     spec = ArraySpec(
         name=name, device=params.device, rows=rows, body=body, ring=params.ring, polarity=mosp.polarity,
         buses={"s": ["left", "right"], "da": ["left"], "ga": ["left"], "db": ["right"], "gb": ["right"]},
-        ports=ports, shared="s", dummy_rows=params.dummies if params.pattern == "cc" else 0, guard_net=guard)
+        ports=ports, shared="s", dummy_rows=params.dummies if params.pattern == "cc" else 0, guard_net=guard,
+        bus_grid=bus_grid)
     return draw_array(spec), ports

@@ -7,13 +7,15 @@ from kirlo.tech import RULES as R, snap
 WELL_MARGIN = R["nwell.ntap.enclose"]
 
 
-def ring_contacts(centre, pitch):
+def ring_contacts(centre, pitch, width):
     """Cut centres along the centre line of a ring: full rows on the bottom and top, then the sides."""
     size = max(R["licon.size"], R["mcon.size"])
     space = max(R["licon.space"], R["mcon.space"])
+    # a cut in a corner would have less than licon.7's end enclosure on its outer side both ways
+    end = min(size / 2, width / 2 - R["licon.tap.enclose.end"])
     points = []
     for y in (centre.y0, centre.y1):
-        for x in spread(centre.x0 - size / 2, centre.x1 + size / 2, size, pitch):
+        for x in spread(centre.x0 - end, centre.x1 + end, size, pitch):
             points.append((x, y))
     lo = centre.y0 + size + space - size / 2
     hi = centre.y1 - size - space + size / 2
@@ -38,7 +40,7 @@ def tap_ring(cv, inner, kind, width, pitch, well="ring"):
     cv.ring("li1", outer, inner)
     cv.ring("met1", outer, inner)
     centre = inner.grow(width / 2)
-    for x, y in ring_contacts(centre, pitch):
+    for x, y in ring_contacts(centre, pitch, width):
         cut(cv, "licon", x, y, R["licon.size"])
         cut(cv, "mcon", x, y, R["mcon.size"])
     if kind == "n":

@@ -20,8 +20,9 @@ def _rectangles(region):
             yield box
 
 
-def pin_shapes(cell, layout, ports):
-    """Every labelled metal polygon of each port, by layer: {port: {layer: Region}}."""
+def pin_shapes(cell, layout, ports, internal=()):
+    """Every labelled metal polygon of each port, by layer: {port: {layer: Region}}. Labels in internal name
+    inner nets and are passed over."""
     shapes = {port: {} for port in ports}
     for layer in LEF_LAYERS:
         label = layout.find_layer(*LAYERS[layer + ".label"]) if layer + ".label" in LAYERS else None
@@ -34,6 +35,8 @@ def pin_shapes(cell, layout, ports):
             if not text.is_text():
                 continue
             name = text.text.string
+            if name in internal:
+                continue
             if name not in shapes:
                 raise ValueError(f"label {name!r} on {layer} is not a port of {cell.name}")
             point = kdb.Point(text.text.x, text.text.y)
@@ -47,12 +50,12 @@ def pin_shapes(cell, layout, ports):
     return shapes
 
 
-def lef_text(layout, cell, ports, uses=None):
+def lef_text(layout, cell, ports, uses=None, internal=()):
     uses = uses or {}
     box = cell.bbox()
     if box.left != 0 or box.bottom != 0:
         raise ValueError(f"{cell.name} must have its lower-left corner at the origin, not {box.p1}")
-    pins = pin_shapes(cell, layout, ports)
+    pins = pin_shapes(cell, layout, ports, internal)
     lines = [
         "VERSION 5.7 ;",
         'BUSBITCHARS "[]" ;',
@@ -92,7 +95,7 @@ def lef_text(layout, cell, ports, uses=None):
 
 
 def write_lef(canvas, ports, path, uses=None):
-    text = lef_text(canvas.layout, canvas.cell, ports, uses)
+    text = lef_text(canvas.layout, canvas.cell, ports, uses, canvas.internal)
     with open(path, "w") as handle:
         handle.write(text)
     return text

@@ -15,7 +15,7 @@ The venv holds hdl21 and sky130-hdl21 7.0.0, and the netlists are written throug
 
 ## Catalogued cells
 
-Every cell is built from two-finger units that share their drain (chopper switches from single fingers round the quad), with one dummy finger at each row end, and sits inside a closed guard ring. The common-centroid cells also have a dummy row above and below. Every dummy gate is tied to the ring. The pair and the chopper quad are routed so that a half turn of the layout exchanges their matched devices, so both see the same wiring capacitance.
+Every cell is built from two-finger units that share their drain (chopper switches from single fingers round the quad), with one dummy finger at each row end, and sits inside a closed guard ring. The common-centroid cells also have a dummy row above and below. Every dummy gate is tied to the ring. The pair and the chopper quad are routed so that a half turn of the layout exchanges their matched devices, so both see the same wiring capacitance. A common-centroid pair of more than 18 units a device is folded into two pairs of rows, ABBA, BAAB, BAAB and ABBA for the OTA's sinks, and an interdigitated mirror of more than 18 units into two equal symmetric rows, so that every column still holds both devices equally. The catalogued cells are too short to be folded.
 
 | cell | use | device | W/L (um) | fingers | pattern | ring | size (um) |
 |---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every cell is built from two-finger units that share their drain (chopper switch
 | `cap_array` | five binary bits, 1 to 16 units | cap_mim_m3_1 | 6.92 x 6.92 capm, 99.97 fF a unit | 31 units, 32 dummies | point-symmetric 5 x 7 grid in a ring of dummies | p tap | 88.21 x 89.00 |
 | `guard_ring_p`, `guard_ring_n`, `guard_ring_double` | the ring primitive alone | | | | | p, n, p inside n | 4.93, 5.04, 7.14 square |
 
-Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner). The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
+Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner). The `ota` cell is catalogued too, with the parameters that the sizing gives the default sensor; it is described under OTA layout. The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
 
 | cell | ports |
 |---|---|
@@ -47,7 +47,7 @@ Each unit of `cap_array` is a cap_mim_m3_1 drawn by kirlo: a met3 bottom plate, 
 
 ## OTA
 
-The `ota` cell is the front end's chopper-stabilised two-stage OTA. `kirlo.design.sizing` derives its parameters from the sensor description and `kirlo/circuits/ota.py` builds it from the primitives' generators, so another sensor gives another OTA with no hand edit. Its netlist is `spice/ota.spice`. The layout is step 6, and until it exists `signoff run` holds the schematic to the OTA's rows.
+The `ota` cell is the front end's chopper-stabilised two-stage OTA. `kirlo.design.sizing` derives its parameters from the sensor description and `kirlo/circuits/ota.py` builds it from the primitives' generators, so another sensor gives another OTA with no hand edit. Its netlist is `spice/ota.spice`, and its layout is described under OTA layout below.
 
 A PMOS input pair (40/1 um at 4 uA a side) folds into NMOS sinks whose drains sit near 0.2 V, and NMOS and PMOS cascodes complete the first stage. The second stage is an NMOS common-source pair with PMOS loads on a fixed bias, compensated on each side by 16 MIM units of 100 fF in series with a native nulling resistor in triode. Chopper quads of nfet_01v8_lvt sit at the inputs and at the folding nodes, and a quad of pfet_01v8_lvt sits between the PMOS loads and their cascodes, so that the loads' mismatch is chopped too (design review R12).
 
@@ -100,6 +100,56 @@ The OTA's supply current, 52.4 to 54.2 uA with its reference, leaves the front e
 The chopped offset misses the stretch row of plus and minus 100 uV. What the choppers leave is the mismatch of the NMOS and PMOS cascodes, which sit after the output and load choppers: a millivolt at an NMOS cascode moves the input by about 37 uV through the output conductance of the folding node. With each output 0.3 V from vcmo, the whole swing of the plan, the weak-inversion sensing pairs follow the higher output, the common mode rises at the cold corners and the second-stage loads keep only 21 mV at ss and -40 C. Both are listed in `signoff/pending`.
 
 Two facts of the kit's models shape the sizes. The kit's ngspice set-up asks for HSPICE compatibility (`set ngbehavior=hsa`), which makes BSIM4 bin a multi-finger device on its finger width, and signoff and `kirlo.kit` both run that way. Without it a 4 x 2 um pfet_01v8_lvt bins as one 8 um device and carries 40 percent less current. Mirror ratios are kept as finger ratios in each family (same L and finger width), because the kit's narrow-width behaviour makes a 0.5 um finger carry a different current per micron than a 2 um one.
+
+## OTA layout
+
+The `ota` cell is 178.13 x 200.53 um (35,720 um2) and is drawn by `kirlo/layout/ota.py` about a vertical axis. Its differential blocks sit on the axis, stacked from the bottom up: the folding sinks, the folding-node chopper, the second stage, the input chopper, the input pair, the ICMFB's sensing pair, the first-stage loads, the load chopper, the tail mirror, the second-stage loads and Cc. Each comes from its primitive's generator and stays a subcell of `ota`. The single devices are drawn by the same array code, each in rows of at most 10 fingers that end on a dummy finger at both sides, and the schematic carries those dummies too, so `spice/ota.spice` holds them under the device's name with `_MD`. The NMOS cascode with the CMFB's tail, the PMOS cascode, and the nulling and CMFB sensing natives of the p side are three arrays whose mirror images carry the n side. The ICMFB's sinks, cascodes, replica, tail and mirror fill the right-hand side next to the sensing pair, and the CMFB's source, cascode and control diode fill the left with the bias mirrors. Every block has its own closed ring (p tap around NMOS and natives, n tap in nwell around PMOS, the input pair's and the ICMFB's wells on their own sources), and a p ring on vss surrounds the cell.
+
+The blocks reach the full width of the cell only in the sinks, Cc and the second stage's loads, so most of the area is set by the height of the stack on the axis. The devices hold 3,477 um2 of gate, 5,626 um2 with the dummies, mostly in the L = 4 um families, and Cc holds 1,532 um2 of capm in an 8,168 um2 array.
+
+Cc is one array of cap_mim_m3_1 units of 6.92 um (`split_array_layout` in `kirlo/layout/caps.py`): 16 units a side in two rows, ABBA over BAAB, inside a ring of dummy units, under a grounded met5 shield and over a grounded met1 plane. A's bottom plates (CCP, to `outp`) reach their bus on the left and B's (CCN, to `outn`) on the right, and the two groups swap tracks from one channel to the next. Each top plate drops a met4 stub into a channel, A's into the channels below and above the active rows, joined by a spine on the left, and B's into the middle channel. The top plates leave on met3 buses outside the bottom-plate buses, `zp` on the left and `zn` on the right, to the nulling natives.
+
+The blocks keep li1, met1 and met2 to themselves and bring every net out on met3 buses that fall on the routing grid, 0.8 um on both axes, where met3 runs vertically and met4 horizontally over the blocks. The pairs of nets below are routed on the left and mirrored onto the right, so that both nets of a pair have the same wiring: `inp`/`inn`, `pp`/`pn`, `fp`/`fn`, `o1p`/`o1n`, `outp`/`outn`, `gp`/`gn`, `cp`/`cn`, `lp`/`ln`, `zp`/`zn` and `tp`/`tn`. A net whose pins are their own mirror image (`chop`, `chopb`, `vcmo`) is routed on the left to the axis and mirrored. The other nets join their mirrored pins the same way first and then reach their other pins, and they pay extra for running beside a pair's wire or over a mirrored array. Each block's ring reaches the routing through a via stack at the middle of its bottom side. Every net carries its schematic name as a label on each bus and ring in the top cell, so the extraction names the inner nets too.
+
+| port | pad |
+|---|---|
+| `inp`, `inn` | bottom edge, 3.2 um left and right of the axis |
+| `chop`, `chopb`, `vcmo` | on the axis at the bottom edge, 1.6 um apart |
+| `vdda`, `ibias` | bottom edge, 6.4 um left and right of the axis |
+| `outp`, `outn` | left and right edges, level with the second stage |
+| `icm`, `vcmi` | right edge, level with the ICMFB |
+| `cmfb`, `cmfb_load` | side by side over the first-stage loads, 2.4 um apart, to be joined by the front end |
+| `vss` | the outer ring (met1) |
+
+Every pad but `vss` is a met4 square on a routing point.
+
+`make centroid` judges the OTA's 13 matched subcells in `build/gds/ota.gds`, each with its own parameters and with the nets that the top cell's labels give it, and Cc by its bottom plates, 16 units on `outp` and 16 on `outn`. `make ringcheck` finds the closed guard ring round the cell and requires every gate to sit in an innermost ring of the kind that taps its body, a p ring for n gates and an n ring for p gates.
+
+The extracted wiring capacitance of the five pairs, from `signoff extract signoff/cdc_frontend.toml ota`:
+
+| pair | first (fF) | second (fF) |
+|---|---|---|
+| `inp` / `inn` | 34.08 | 33.03 |
+| `pp` / `pn` | 169.93 | 169.93 |
+| `fp` / `fn` | 24.28 | 24.28 |
+| `o1p` / `o1n` | 35.75 | 35.33 |
+| `outp` / `outn` | 332.69 | 334.99 |
+
+The top cell's wiring of each pair is an exact mirror image (`tests/test_layout.py::test_ota_halves_see_the_same_wiring`). What differs comes from inside the blocks. `inp` and `inn` differ by 1.05 fF, of which the ICMFB's interdigitated sensing pair gives 0.9 fF by itself, because its one row stacks the two gate tracks on one side. The sinks' folded rows put 71 fF between `pp` and `pn`, and those two nets' wiring costs the loop about 5 degrees of phase margin at ff_cold.
+
+On the extracted netlist `signoff run` finds every OTA row met but the three that the headroom bench measures. The worst corner of each:
+
+| row | on the layout | on the schematic |
+|---|---|---|
+| DC loop gain | 95.1 dB (ff_hot) | 95.2 dB (ff_hot) |
+| crossing | 5.06 MHz (tt_hot) | 5.53 MHz (tt_hot) |
+| phase margin | 61.3 deg (ff_cold) | 70.3 deg (ff_cold) |
+| CMFB phase margin | 58.9 deg (ff_hot) | 68.7 deg (ff_hot) |
+| ICMFB residue | 0.034 (ff_hot) | 0.037 (ff_hot) |
+| ICMFB phase margin | 60.0 deg (ff_cold) | 75.3 deg (ff_cold) |
+| far plates' spare | 93.1 mV (ss_cold) | 104.7 mV (ff_hot) |
+
+The wiring costs the loops 9 to 15 degrees, mostly on the folding nodes and on the inner nodes of the CMFB and the ICMFB (`x`, `y`, `cmfb`, `ib`, `ig`, `it`), which is why those blocks sit next to the devices they serve. The headroom bench reads each device's Vds and Vdsat by its schematic name (`@m.xdut.xref_mr...`), and the extracted netlist numbers its devices afresh, so ota_headroom, ota_headroom_state and ota_supply give no value on the layout until that bench measures another way. The chopped offset, a stretch row, spans -193 to 196 uV over 40 samples.
 
 ## Design study
 
