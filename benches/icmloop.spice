@@ -42,8 +42,7 @@ csx exc sense 0.25p
 css sense 0 6.45p
 vexc exc 0 pwl(0 0 1.002u 0 1.004u {vdd} 1.502u {vdd} 1.504u 0 2.002u 0 2.004u {vdd} 2.502u {vdd} 2.504u 0
 + 3.002u 0 3.004u {-vdd} 3.502u {-vdd} 3.504u 0 4.002u 0 4.004u {-vdd} 4.502u {-vdd} 4.504u 0
-+ 5.002u 0 5.004u {vdd} 5.502u {vdd} 5.504u 0 6.002u 0 6.004u {vdd} 6.502u {vdd} 6.504u 0
-+ 7.002u 0 7.004u {-vdd} 7.502u {-vdd} 7.504u 0 8.002u 0 8.004u {-vdd} 8.502u {-vdd} 8.504u 0)
++ 5.002u 0 5.004u {vdd} 5.502u {vdd} 5.504u 0 6.002u 0 6.004u {vdd} 6.502u {vdd})
 bctp ctp 0 v = v(p2) * v(chop) / {vdd}
 bctn ctn 0 v = v(p2) * ({vdd} - v(chop)) / {vdd}
 ssp sense inp ctp 0 swideal
@@ -98,26 +97,22 @@ foreach run 0 1 2
   if $run = 2
     alter @voff[dc] = -3m
   end
-  tran 10n 8.5u
+  tran 10n 6.5u 0 100n
   let error = (v(inp) + v(inn)) / 2 - 0.25
   meas tran e3 find error at=3.448u
   meas tran e4 find error at=4.448u
   meas tran e5 find error at=5.448u
   meas tran e6 find error at=6.448u
-  meas tran e7 find error at=7.448u
-  meas tran e8 find error at=8.448u
-  meas tran peak_low min v(far) from=3u to=8.5u
-  meas tran peak_high max v(far) from=3u to=8.5u
+  meas tran peak_low min v(far) from=3u to=6.5u
+  meas tran peak_high max v(far) from=3u to=6.5u
   meas tran f3 find v(far) at=3.448u
   meas tran f4 find v(far) at=4.448u
   meas tran f5 find v(far) at=5.448u
   meas tran f6 find v(far) at=6.448u
-  meas tran f7 find v(far) at=7.448u
-  meas tran f8 find v(far) at=8.448u
-  let settled_low = min(min(min(f3, f4), min(f5, f6)), min(f7, f8))
-  let settled_high = max(max(max(f3, f4), max(f5, f6)), max(f7, f8))
+  let settled_low = min(min(f3, f4), min(f5, f6))
+  let settled_high = max(max(f3, f4), max(f5, f6))
   let rising = (e5 + e6) / 2
-  let falling = (e3 + e4 + e7 + e8) / 4
+  let falling = (e3 + e4) / 2
   let swing = rising - falling
   let level = (rising + falling) / 2
   let swing_mv = swing * 1000

@@ -1,6 +1,7 @@
 * offset: OTA input offset, chopped in a transient and unchopped at the operating point, loop closed as in loopgain
 * The choppers run at 500 kHz with 5 ns of non-overlap. The chopped offset is the mean differential output
-* over four chopper periods after 12 us; with feedback factor 1 it is the offset referred to the input.
+* over two chopper periods after 8 us; with feedback factor 1 it is the offset referred to the input.
+* The mean is periodic from 8 us on, so the step is left to the truncation error under a 200 ns ceiling.
 vdd vdda 0 {vdd}
 vgnd vss 0 0
 iref vdda ibias 1u
@@ -22,9 +23,9 @@ set num_threads=1
 op
 let unchopped = 1e6 * (v(outp) - v(outn))
 echo unchopped_uv = $&unchopped
-tran 20n 20u
+tran 20n 12u 0 200n
 let vod = v(outp) - v(outn)
-meas tran chopped avg vod from=12u to=20u
+meas tran chopped avg vod from=8u to=12u
 let vos_uv = 1e6 * chopped
 echo vos_uv = $&vos_uv
 .endc

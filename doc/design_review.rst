@@ -104,7 +104,7 @@ Findings
      - With Rz = 16.1 kOhm the nulling zero sits on the output pole and gives about 30 degrees of lead at the crossing whatever Cc is. A three-pole model gives 56 to 65 degrees with Cc halved at tt, ff_cold and ss_hot, so the planted fault would pass the 55 degree row.
      - medium
      - The plan no longer claims the fault fails. The sizing note predicts the fault's margin with the zero included, and signoff measures it. The design is not weakened to catch it, and a fault that passes stays on the pending list as a miss with its measured margin.
-     - The sizing note's three-pole model, with Rz = 14.0 kOhm for this OTA, predicts 61.7 to 78.4 degrees with Cc halved (least at ff_hot) against 80.2 to 98.7 degrees as sized (``python -m kirlo.design.sizing``, run 2026-12-19), so the model expects the fault to pass the row. ``tests/test_sizing.py::test_phase_margin_model_by_hand`` holds the model against a hand case. The comp_cap_halved [[fault]] entry (``tests/faults/comp_cap_halved.patch``, half the Miller units on each side) is caught on the schematic: 45.9 degrees at ff_cold, two corners under the row's 55 and 72.3 at most (``signoff run signoff/cdc_frontend.toml --only faults``, run 2026-12-20), so the loop has lag that the three-pole model leaves out, 22 degrees at ff_cold as sized (70.3 on the schematic against 92.9 in the note).
+     - The sizing note's three-pole model, with Rz = 14.0 kOhm for this OTA, predicts 61.7 to 78.4 degrees with Cc halved (least at ff_hot) against 80.2 to 98.7 degrees as sized (``python -m kirlo.design.sizing``, run 2026-12-19), so the model expects the fault to pass the row. ``tests/test_sizing.py::test_phase_margin_model_by_hand`` holds the model against a hand case. The comp_cap_halved [[fault]] entry (``tests/faults/comp_cap_halved.patch``, half the Miller units on each side) is caught on the schematic: 45.9 degrees at ff_cold, two corners under the row's 55 and 72.3 at most (``signoff run signoff/cdc_frontend.toml --only faults``, run 2026-12-20), so the loop has lag that the three-pole model leaves out, 22 degrees at ff_cold as sized (70.3 on the schematic against 92.9 in the note). On the extracted OTA the fault leaves 35.6 degrees at ff_cold, five corners under the row and 59.5 at most (``signoff run signoff/cdc_frontend.toml``, run 2026-12-20, faults check).
    * - R18
      - An OTA bench that returns each output to the opposite input through a DC level shift also returns the output common mode to the input common mode. Through the tail's output conductance that is a positive loop, and in a schematic probe with the CMFB range at plus and minus 25 percent the operating point latched with both outputs at vdda and the input pair starved, at tt and ss at -40 C, ss at 125 C and ff at -40 C. The converter has no such path, because Cint blocks DC and the ICMFB holds the input common mode.
      - medium

@@ -68,34 +68,34 @@ One CMFB loop sets the common mode of both stages. Native sensing pairs compare 
 | `cmfb_load` | gates of the first-stage loads; joined to `cmfb` outside the cell, so that a bench can open the loop there |
 | `vdda`, `vss` | supply and ground |
 
-Every bench but icmloop closes the loop through the differential output only, with a feedback factor of 1 and 2 pF on each output, and holds the input common mode at vcmi and `icm` at vcmo (design review R2, R18). icmloop puts the OTA in the integrator: Cint of 3 pF per side, 0.15 pF of Cref, 6.7 pF of `sense` swapped between the summing nodes, and the two Cicm with their switches. It opens the ICMFB at `icm` by double injection in p2, then runs clocked full-span packets (0.25 pF driven by 1.2 V, 0.3 pC) of both signs with 3 mV of ICMFB offset of each sign. The residue is the common-mode error at the end of p2 that follows the packet, over the same error with the far plates held at vcmo; the level is where the offset and the amplifier's own imbalance move the regulated mean. Its post runs the behavioural loop at N = 1024 over plus and minus 0.25 pF with the corner's residue and levels. The figures below are from `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (each row's `/schematic` item, over the seven corners, or over 40 mismatch samples at tt for psrr and offset), and the per-corner values from its runs' logs.
+Every bench but icmloop closes the loop through the differential output only, with a feedback factor of 1 and 2 pF on each output, and holds the input common mode at vcmi and `icm` at vcmo (design review R2, R18). icmloop puts the OTA in the integrator: Cint of 3 pF per side, 0.15 pF of Cref, 6.7 pF of `sense` swapped between the summing nodes, and the two Cicm with their switches. It opens the ICMFB at `icm` by double injection in p2, then runs clocked full-span packets (0.25 pF driven by 1.2 V, 0.3 pC) of both signs with 3 mV of ICMFB offset of each sign. The residue is the common-mode error at the end of p2 that follows the packet, over the same error with the far plates held at vcmo; the level is where the offset and the amplifier's own imbalance move the regulated mean. Its post runs the behavioural loop at N = 1024 over plus and minus 0.25 pF with the corner's residue and levels. The figures below are from `taskset -c 0,1 signoff run signoff/cdc_frontend.toml` on 2026-12-20, on the extracted layout, over the seven corners or over 40 mismatch samples at tt for psrr and offset, and the per-corner values from its runs' logs. The headroom figures come from the schematic (`tests/test_ota.py::test_headroom_rows_on_the_schematic`, run the same day), because the extraction renumbers the devices that the headroom bench probes.
 
 | bench | figure | least | greatest |
 |---|---|---|---|
-| loopgain | DC loop gain (dB) | 95.2 (ff_hot) | 99.2 (tt) |
-| loopgain | crossing (MHz) | 5.53 (tt_hot) | 8.30 (ss_cold) |
-| loopgain | phase margin (deg) | 70.3 (ff_cold) | 98.7 (ss_cold) |
-| cmloop | common-mode crossing (MHz) | 0.67 (ss_hot) | 1.14 (ff_hot) |
-| cmloop | phase margin (deg) | 68.7 (ff_hot) | 84.6 (ss_cold) |
-| headroom | least Vds - Vdsat at rest (mV) | 56.1 (ff_cold) | 81.4 (ss_hot) |
-| headroom | output common mode at rest (V) | 0.564 (ff_hot) | 0.646 (ss_cold) |
-| headroom | OTA supply current with its 1 uA reference (uA) | 52.4 (ff_hot) | 54.2 (ss_cold) |
+| loopgain | DC loop gain (dB) | 95.1 (ff_hot) | 99.3 (tt) |
+| loopgain | crossing (MHz) | 5.06 (tt_hot) | 7.61 (ss_cold) |
+| loopgain | phase margin (deg) | 61.3 (ff_cold) | 86.9 (ss_cold) |
+| loopgain | OTA supply current with its 1 uA reference (uA) | 52.8 (ff_hot) | 53.6 (ss_cold) |
+| loopgain | output common mode at rest (V) | 0.559 (ff_hot) | 0.653 (ss_cold) |
+| cmloop | common-mode crossing (MHz) | 0.62 (ss_hot) | 1.03 (ff_cold) |
+| cmloop | phase margin (deg) | 59.0 (ff_hot) | 77.7 (ss_cold) |
+| headroom, schematic | least Vds - Vdsat at rest (mV) | 56.1 (ff_cold) | 81.4 (ss_hot) |
 | noise | input noise, 1 kHz to 1 MHz, choppers held (uV) | 40.4 (tt_cold) | 63.5 (ff_hot) |
-| psrr | supply rejection at 1 kHz (dB) | 74.3 | 122.6 |
-| offset | chopped offset, 3 sigma about the mean (uV) | -202 | 183 |
-| offset | unchopped offset, over the samples (mV) | -7.1 | 7.1 |
-| icmloop | ICMFB loop gain at 10 Hz (dB) | 31.2 (ff_hot) | 43.0 (ss_cold) |
-| icmloop | ICMFB crossing (MHz) | 2.88 (ff_hot) | 6.08 (ss_cold) |
-| icmloop | ICMFB phase margin (deg) | 75.3 (ff_cold) | 85.8 (ff_hot) |
-| icmloop | residue at the end of p2 | 0.019 (ss_cold) | 0.037 (ff_hot) |
-| icmloop | settled far plates, both offsets (V) | 0.405 (ff_hot) | 0.790 (ff_cold) |
-| icmloop | far plates' spare inside 0.3 to 0.9 V (mV) | 104.7 (ff_hot) | 153.0 (ss_hot) |
-| icmloop | transient peaks of the far plates (V) | 0.346 (ff_cold) | 0.935 (ss_cold) |
-| icmloop | regulated level with +3 mV and -3 mV of offset (mV) | -5.9 (ff_hot, -3 mV) | 7.1 (ss_cold, +3 mV) |
-| icmloop post | conversion error at N = 1024 with the residue (LSB) | 4.2 (tt_cold, ss_cold) | 7.2 (ff_hot) |
+| psrr | supply rejection at 1 kHz (dB) | 70.6 | 114.6 |
+| offset | chopped offset, 3 sigma about the mean (uV) | -209 | 241 |
+| offset | unchopped offset, over the samples (mV) | -7.8 | 11.3 |
+| icmloop | ICMFB loop gain at 10 Hz (dB) | 20.2 (ff_hot) | 42.5 (ss_cold) |
+| icmloop | ICMFB crossing (MHz) | 1.85 (ff_hot) | 5.25 (ss_cold) |
+| icmloop | ICMFB phase margin (deg) | 60.1 (ff_cold) | 83.2 (ff_hot) |
+| icmloop | residue at the end of p2 | 0.019 (ss_cold) | 0.035 (ff_hot) |
+| icmloop | settled far plates, both offsets (V) | 0.388 (ss_cold) | 0.811 (ss_cold) |
+| icmloop | far plates' spare inside 0.3 to 0.9 V (mV) | 88.5 (ss_cold) | 123.9 (tt_cold) |
+| icmloop | transient peaks of the far plates (V) | 0.219 (ss_cold) | 1.087 (ss_cold) |
+| icmloop | regulated level with +3 mV and -3 mV of offset (mV) | -5.0 (ff_hot, -3 mV) | 6.2 (ss_cold, +3 mV) |
+| icmloop post | conversion error at N = 1024 with the residue (LSB) | 4.2 (ss_cold) | 6.6 (ff_hot) |
 | icmloop post | conversion error with the level alone (LSB) | 0.5 | 0.5 |
 
-The OTA's supply current, 52.4 to 54.2 uA with its reference, leaves the front end with the comparator's average of under 1 uA inside the specification's 60 uA, and is up to 1.2 uA over the plan's budget of 54 uA for both at ss_cold; the ICMFB takes 11.5 uA where the plan allowed 10. The ICMFB's residue meets R14's 0.05 at every corner; the sizing note's model, 1 / (1 + T) with the amplifier's gain at the top of the far plates' swing and the settling in p2, gives 0.014 to 0.024, and `tests/test_ota.py::test_icmfb_against_the_note` holds the bench within a factor of 2 of it at ss_hot. In the behavioural loop a residue r lowers the gain by r x `sense` / C_T, because `sense` carries its share of the common-mode error into each reset on the node that took the packet: 4.2 to 7.2 LSB at the ends of the span, against the stretch conversion row's 1 LSB (`miss:icmfb:gain_error`). The level does not matter: reset into `sense` under the swap it alternates in sign and cancels over a conversion, and the far plates stay more than 100 mV inside their swing with it.
+The OTA's supply current, 52.8 to 53.6 uA with its reference on the extraction, leaves the front end with the comparator's average of under 1 uA inside the specification's 60 uA, and is up to 0.6 uA over the plan's budget of 54 uA for both at ss_cold; the ICMFB takes 11.5 uA where the plan allowed 10. The ICMFB's residue meets R14's 0.05 at every corner; the sizing note's model, 1 / (1 + T) with the amplifier's gain at the top of the far plates' swing and the settling in p2, gives 0.014 to 0.024, and `tests/test_ota.py::test_icmfb_against_the_note` holds the bench within a factor of 2 of it at ss_hot. In the behavioural loop a residue r lowers the gain by r x `sense` / C_T, because `sense` carries its share of the common-mode error into each reset on the node that took the packet: 4.2 to 6.6 LSB at the ends of the span on the extraction, against the stretch conversion row's 1 LSB (`miss:icmfb:gain_error`). The level does not matter: reset into `sense` under the swap it alternates in sign and cancels over a conversion, and the far plates stay more than 88 mV inside their swing with it.
 
 The chopped offset misses the stretch row of plus and minus 100 uV. What the choppers leave is the mismatch of the NMOS and PMOS cascodes, which sit after the output and load choppers: a millivolt at an NMOS cascode moves the input by about 37 uV through the output conductance of the folding node. With each output 0.3 V from vcmo, the whole swing of the plan, the weak-inversion sensing pairs follow the higher output, the common mode rises at the cold corners and the second-stage loads keep only 21 mV at ss and -40 C. Both are listed in `signoff/pending`.
 
@@ -103,9 +103,9 @@ Two facts of the kit's models shape the sizes. The kit's ngspice set-up asks for
 
 ## OTA layout
 
-The `ota` cell is 178.13 x 200.53 um (35,720 um2) and is drawn by `kirlo/layout/ota.py` about a vertical axis. Its differential blocks sit on the axis, stacked from the bottom up: the folding sinks, the folding-node chopper, the second stage, the input chopper, the input pair, the ICMFB's sensing pair, the first-stage loads, the load chopper, the tail mirror, the second-stage loads and Cc. Each comes from its primitive's generator and stays a subcell of `ota`. The single devices are drawn by the same array code, each in rows of at most 10 fingers that end on a dummy finger at both sides, and the schematic carries those dummies too, so `spice/ota.spice` holds them under the device's name with `_MD`. The NMOS cascode with the CMFB's tail, the PMOS cascode, and the nulling and CMFB sensing natives of the p side are three arrays whose mirror images carry the n side. The ICMFB's sinks, cascodes, replica, tail and mirror fill the right-hand side next to the sensing pair, and the CMFB's source, cascode and control diode fill the left with the bias mirrors. Every block has its own closed ring (p tap around NMOS and natives, n tap in nwell around PMOS, the input pair's and the ICMFB's wells on their own sources), and a p ring on vss surrounds the cell.
+The `ota` cell is 178.13 x 210.13 um (37,430 um2), 62 percent of the block's 60,000 um2, so the comparator, the trim array, Cint, Cref, Cicm and the switches must share the other 22,570 um2. It is drawn by `kirlo/layout/ota.py` about a vertical axis. Its differential blocks sit on the axis, stacked from the bottom up: the folding sinks, the folding-node chopper, the second stage, the input chopper, the input pair, the ICMFB's sensing pair, the first-stage loads, the load chopper, the tail mirror, the second-stage loads and Cc. Each comes from its primitive's generator and stays a subcell of `ota`. The single devices are drawn by the same array code, each in rows of at most 10 fingers that end on a dummy finger at both sides, and the schematic carries those dummies too, so `spice/ota.spice` holds them under the device's name with `_MD`. The NMOS cascode with the CMFB's tail, the PMOS cascode, and the nulling and CMFB sensing natives of the p side are three arrays whose mirror images carry the n side. The ICMFB's sinks, cascodes, replica, tail and mirror fill the right-hand side next to the sensing pair, and the CMFB's source, cascode and control diode fill the left with the bias mirrors. Every block has its own closed ring (p tap around NMOS and natives, n tap in nwell around PMOS, the input pair's and the ICMFB's wells on their own sources), and a p ring on vss surrounds the cell.
 
-The blocks reach the full width of the cell only in the sinks, Cc and the second stage's loads, so most of the area is set by the height of the stack on the axis. The devices hold 3,477 um2 of gate, 5,626 um2 with the dummies, mostly in the L = 4 um families, and Cc holds 1,532 um2 of capm in an 8,168 um2 array.
+The blocks reach the full width of the cell only in the sinks, Cc and the second stage's loads, so most of the area is set by the height of the stack on the axis. The extracted devices hold 5,681 um2 of gate with the dummy fingers, mostly in the L = 4 um families, and Cc holds 1,532 um2 of capm in an 8,168 um2 array.
 
 Cc is one array of cap_mim_m3_1 units of 6.92 um (`split_array_layout` in `kirlo/layout/caps.py`): 16 units a side in two rows, ABBA over BAAB, inside a ring of dummy units, under a grounded met5 shield and over a grounded met1 plane. A's bottom plates (CCP, to `outp`) reach their bus on the left and B's (CCN, to `outn`) on the right, and the two groups swap tracks from one channel to the next. Each top plate drops a met4 stub into a channel, A's into the channels below and above the active rows, joined by a spine on the left, and B's into the middle channel. The top plates leave on met3 buses outside the bottom-plate buses, `zp` on the left and `zn` on the right, to the nulling natives.
 
@@ -125,31 +125,34 @@ Every pad but `vss` is a met4 square on a routing point.
 
 `make centroid` judges the OTA's 13 matched subcells in `build/gds/ota.gds`, each with its own parameters and with the nets that the top cell's labels give it, and Cc by its bottom plates, 16 units on `outp` and 16 on `outn`. `make ringcheck` finds the closed guard ring round the cell and requires every gate to sit in an innermost ring of the kind that taps its body, a p ring for n gates and an n ring for p gates.
 
-The extracted wiring capacitance of the five pairs, from `signoff extract signoff/cdc_frontend.toml ota`:
+The extracted wiring capacitance of the five pairs, from `make netcaps` (`signoff extract signoff/cdc_frontend.toml ota`, then `python -m kirlo.views.netcaps`, which exits non-zero when a pair differs by more than 2 percent of its mean; `doc/ota_nets.md` is the committed copy):
 
-| pair | first (fF) | second (fF) |
-|---|---|---|
-| `inp` / `inn` | 34.08 | 33.03 |
-| `pp` / `pn` | 169.93 | 169.93 |
-| `fp` / `fn` | 24.28 | 24.28 |
-| `o1p` / `o1n` | 35.75 | 35.33 |
-| `outp` / `outn` | 332.69 | 334.99 |
+| pair | first (fF) | second (fF) | mismatch |
+|---|---|---|---|
+| `inp` / `inn` | 35.80 | 35.78 | 0.07% |
+| `pp` / `pn` | 170.07 | 170.15 | 0.05% |
+| `fp` / `fn` | 24.34 | 24.32 | 0.10% |
+| `o1p` / `o1n` | 36.04 | 35.51 | 1.50% |
+| `outp` / `outn` | 333.95 | 336.80 | 0.85% |
 
-The top cell's wiring of each pair is an exact mirror image (`tests/test_layout.py::test_ota_halves_see_the_same_wiring`). What differs comes from inside the blocks. `inp` and `inn` differ by 1.05 fF, of which the ICMFB's interdigitated sensing pair gives 0.9 fF by itself, because its one row stacks the two gate tracks on one side. The sinks' folded rows put 71 fF between `pp` and `pn`, and those two nets' wiring costs the loop about 5 degrees of phase margin at ff_cold.
+The top cell's wiring of each pair is an exact mirror image (`tests/test_layout.py::test_ota_halves_see_the_same_wiring`). What differs comes from inside the blocks. The ICMFB's sensing pair was first drawn interdigitated in one row, which stacked both gate tracks on one side and left `inp` 1.05 fF above `inn`. Drawn common-centroid it leaves 0.02 fF. The sinks' folded rows put 71 fF between `pp` and `pn`, and those two nets' wiring costs the loop about 5 degrees of phase margin at ff_cold.
 
-On the extracted netlist `signoff run` finds every OTA row met but the three that the headroom bench measures. The worst corner of each:
+On the extracted netlist `signoff run` finds every OTA row met but the two that the headroom bench measures (`taskset -c 0,1 signoff run signoff/cdc_frontend.toml`, run 2026-12-20; the schematic column is the run of 2026-12-19). The worst corner of each:
 
 | row | on the layout | on the schematic |
 |---|---|---|
 | DC loop gain | 95.1 dB (ff_hot) | 95.2 dB (ff_hot) |
 | crossing | 5.06 MHz (tt_hot) | 5.53 MHz (tt_hot) |
 | phase margin | 61.3 deg (ff_cold) | 70.3 deg (ff_cold) |
-| CMFB phase margin | 58.9 deg (ff_hot) | 68.7 deg (ff_hot) |
-| ICMFB residue | 0.034 (ff_hot) | 0.037 (ff_hot) |
-| ICMFB phase margin | 60.0 deg (ff_cold) | 75.3 deg (ff_cold) |
-| far plates' spare | 93.1 mV (ss_cold) | 104.7 mV (ff_hot) |
+| CMFB phase margin | 59.0 deg (ff_hot) | 68.7 deg (ff_hot) |
+| OTA supply current | 53.6 uA (ss_cold) | 54.2 uA (ss_cold) |
+| ICMFB residue | 0.035 (ff_hot) | 0.037 (ff_hot) |
+| ICMFB phase margin | 60.1 deg (ff_cold) | 75.3 deg (ff_cold) |
+| far plates' spare | 88.5 mV (ss_cold) | 104.7 mV (ff_hot) |
 
-The wiring costs the loops 9 to 15 degrees, mostly on the folding nodes and on the inner nodes of the CMFB and the ICMFB (`x`, `y`, `cmfb`, `ib`, `ig`, `it`), which is why those blocks sit next to the devices they serve. The headroom bench reads each device's Vds and Vdsat by its schematic name (`@m.xdut.xref_mr...`), and the extracted netlist numbers its devices afresh, so ota_headroom, ota_headroom_state and ota_supply give no value on the layout until that bench measures another way. The chopped offset, a stretch row, spans -193 to 196 uV over 40 samples.
+The wiring costs the loops 9 to 15 degrees, mostly on the folding nodes and on the inner nodes of the CMFB and the ICMFB (`x`, `y`, `cmfb`, `ib`, `ig`, `it`), which is why those blocks sit next to the devices they serve. The headroom bench reads each device's Vds and Vdsat by its schematic name (`@m.xdut.xref_mr...`), and signoff numbers the extracted devices afresh, so ota_headroom and ota_headroom_state give no value on the layout. They stay in `signoff/pending` as tool rows, and `tests/test_ota.py::test_headroom_rows_on_the_schematic` holds the schematic to both at the seven corners in their place. The extraction carries no wiring resistance, so the schematic's operating points are the layout's to within the devices' own parasitics. The OTA's supply current is now read by loopgain, which prints it at rest. The chopped offset, a stretch row, spans -209 to 241 uV over 40 samples on the layout.
+
+The planted fault that halves Cc on both sides (`tests/faults/comp_cap_halved.patch`) takes the phase margin on the extraction to 35.6 degrees at ff_cold, and five of the seven corners fall under the row's 55.
 
 ## Design study
 

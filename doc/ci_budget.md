@@ -1,15 +1,21 @@
 # Sign-off time budget
 
-The plan allows 40 minutes for `signoff run` on two cores and 60 minutes for the whole of CI. Each line below is a bench timed alone with `taskset -c 0,1 signoff sim signoff/cdc_frontend.toml BENCH --schematic` over all seven corners, or over the 40 mismatch samples at tt where its row asks for samples (`--corner tt --samples 40`). The runs were made on 2026-12-19 on the schematic of `ota` with its ICMFB (step 5b). A line is renewed when its bench changes, and extraction lines join when the OTA's layout exists (step 6).
+The plan allows 40 minutes for `signoff run` on two cores and 60 minutes for the whole of CI. Every bench now runs on the extracted `ota`, which holds 1,187 devices (each finger and dummy finger of the layout is one) and 504 wiring capacitors against 177 devices in the schematic, so a run on the extraction costs 5 to 20 times one on the schematic.
 
-| bench | runs | time on two cores (s) |
-|---|---|---|
-| loopgain | 7 corners | 5.3 |
-| cmloop | 7 corners | 5.3 |
-| headroom | 7 corners | 6.3 |
-| noise | 7 corners | 5.4 |
-| icmloop | 7 corners, an AC run and three 8.5 us transients each, then the behavioural post | 53.1 |
-| psrr | 40 samples at tt | 20.4 |
-| offset | 40 samples at tt, 20 us transient each | 72.9 |
+The lines below come from one `taskset -c 0,1 signoff run signoff/cdc_frontend.toml`, run on 2026-12-20 on the OTA's layout. signoff runs two simulations at a time there, so a bench's time on two cores is half the sum of its runs' times, each read from its run folder (from the deck's writing to the end of its log, and of the post's log where there is one). The schematic column is the same measure from `signoff sim signoff/cdc_frontend.toml BENCH --schematic` on 2026-12-19, with the decks of that day.
 
-The whole `taskset -c 0,1 signoff run signoff/cdc_frontend.toml` took about 200 s on the same day, 162 s of it in the spec check. The trim sweep, the comparator, the supply bench and the converter benches are still to come, so the total can only be held to 40 minutes once every bench exists.
+| bench | runs | on the extraction (s) | on the schematic (s) |
+|---|---|---|---|
+| loopgain | 7 corners | 63 | 5.3 |
+| cmloop | 7 corners | 66 | 5.3 |
+| headroom | 7 corners, operating points that stop at the first device probe on the extraction | 106 | 6.3 |
+| noise | 7 corners | 70 | 5.4 |
+| psrr | 40 samples at tt | 219 | 20.4 |
+| offset | 40 samples at tt, a 12 us transient each | 753 | 72.9 |
+| icmloop | 7 corners, an AC run and three 6.5 us transients each, then the behavioural post | 560 | 53.1 |
+
+The spec check took 1,925 s of the run's 2,104 s (35.1 minutes). The faults check took 177 s, most of it in the Cc fault, which rebuilds the OTA, extracts it and runs loopgain at the seven corners. DRC, LVS, extraction and the LEF check of the 13 cells took under a minute together.
+
+Two bench changes made on 2026-12-20 brought the run from 62 minutes to 35, with other work on the other six cores in both runs. The offset transient ends at 12 us and averages two chopper periods from 8 us, where it averaged four from 12 us of a 20 us run, and its step is left to the truncation error under a 200 ns ceiling. On one extracted sample the averages over 8 to 12 us, 12 to 16 us and 16 to 20 us agree to 0.01 uV, and the ceiling moves the result by 0.06 uV. The icmloop transients stop after the sixth cycle and their step has a 100 ns ceiling. At tt the residue moves from 0.0220 to 0.0216 and the far plates' spare from 120.0 to 121.3 mV.
+
+What is left for the comparator, trim, supply and converter benches is about 5 minutes on two cores.
