@@ -6,12 +6,14 @@ from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, Mi
                           RingParams)
 from kirlo.circuits.caps import cap_array
 from kirlo.circuits.chopper import chopper
+from kirlo.circuits.comparator import comparator
 from kirlo.circuits.mirror import cascode_mirror, mirror
 from kirlo.circuits.ota import ota
 from kirlo.circuits.pair import pair
 from kirlo.circuits.ring import ring
 from kirlo.layout.caps import cap_array_layout
 from kirlo.layout.chopper import chopper_layout
+from kirlo.layout.comparator import comparator_layout
 from kirlo.layout.mirror import cascode_mirror_layout, mirror_layout
 from kirlo.layout.ota import ota_layout
 from kirlo.layout.pair import pair_layout
@@ -69,14 +71,18 @@ CELLS = _entries(
 def block_params(name, sensor=None):
     """Parameters of a block that the sizing derives from a sensor description, the default one without it."""
     from kirlo.design import sizing
+    from kirlo.design.comparator import comparator_params
 
     if name == "ota":
         return sizing.ota_params(sizing.size(sensor))
+    if name == "comparator":
+        return comparator_params()
     raise KeyError(name)
 
 
-# the OTA from the sizing of the default sensor
+# the OTA from the sizing of the default sensor, and the comparator, which no sensor changes
 CELLS["ota"] = Entry("ota", block_params("ota"), ota, ota_layout)
+CELLS["comparator"] = Entry("comparator", block_params("comparator"), comparator, comparator_layout)
 
 
 def circuit(name):

@@ -102,6 +102,9 @@ class PairParams:
     dummies: int = 1        # dummy fingers at each row end, and dummy rows above and below (cc)
     ring: RingParams = field(default_factory=RingParams)
     pattern: str = "cc"
+    cross: bool = False     # each device's gate on the other's drain
+    split: bool = False     # each device on its own source, sa and sb
+    centre_source: bool = False     # one row: the shared source's track between the two drains' tracks
 
     def __post_init__(self):
         _common(self, PAIR_PATTERNS)
@@ -109,6 +112,10 @@ class PairParams:
                  "fingers", self.fingers,
                  f"a multiple of 4 for a {'common-centroid' if self.pattern == 'cc' else 'interdigitated'} "
                  "pair (two-finger units, mirrored)")
+        for name in ("cross", "split", "centre_source"):
+            _require(isinstance(getattr(self, name), bool), name, getattr(self, name), "True or False")
+        _require(not self.centre_source or (self.pattern == "id" and not self.split), "centre_source",
+                 self.centre_source, "False, or True for an interdigitated pair on a shared source")
         self.mos
 
     @property
@@ -410,3 +417,29 @@ class OtaParams:
     def cc(self):
         """Cc of one side at cap_nom, F."""
         return self.cc_units * 2e-15 * (self.cc_unit + 0.15) ** 2
+
+
+# comparator
+
+@dataclass(frozen=True)
+class ComparatorParams:
+    pair: PairParams            # input pair on the tail, interdigitated
+    tail: MosParams             # NMOS tail, gate on latch
+    ncross: PairParams          # cross-coupled NMOS, each on its input device's drain
+    pcross: PairParams          # cross-coupled PMOS on vdda
+    reset: MosParams            # PMOS precharge switch on each latch node and each input drain
+    buffer_n: MosParams         # NMOS of the two inverters that follow each latch node
+    buffer_p: MosParams
+    gate_n: MosParams           # NMOS of the SR latch's NAND gates, two in series
+    gate_p: MosParams           # PMOS of the NAND gates, two in parallel
+
+    def __post_init__(self):
+        n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
+        for name, device in (("pair", n), ("tail", n), ("ncross", n), ("pcross", p), ("reset", p),
+                             ("buffer_n", n), ("buffer_p", p), ("gate_n", n), ("gate_p", p)):
+            _kind(name, getattr(self, name), device)
+        _require(self.pair.pattern == "id", "pair pattern", self.pair.pattern, "id (interdigitated)")
+        for name, cross, split in (("pair", False, False), ("ncross", True, True), ("pcross", True, False)):
+            value = getattr(self, name)
+            _require((value.cross, value.split) == (cross, split), f"{name} wiring",
+                     f"cross={value.cross}, split={value.split}", f"cross={cross}, split={split}")

@@ -1,3 +1,4 @@
+# chopper_nvt, written by kirlo.views.lef from its drawn cell (make lef)
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

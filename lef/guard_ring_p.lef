@@ -1,3 +1,4 @@
+# guard_ring_p, written by kirlo.views.lef from its drawn cell (make lef)
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,3 +1,4 @@
+# pair_id, written by kirlo.views.lef from its drawn cell (make lef)
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -5,9 +5,9 @@ import klayout.db as kdb
 import pytest
 
 from kirlo import catalog
-from kirlo.checks.centroid import (DUMMY, CheckError, ReadError, check, check_cell, check_units, gate_of, isolated,
-                                   judge, judge_plates, judge_units, main, read_devices, read_plates, read_units,
-                                   rules)
+from kirlo.checks.centroid import (DUMMY, CheckError, ReadError, block_cells, check, check_cell, check_units, gate_of,
+                                   isolated, judge, judge_plates, judge_units, main, read_devices, read_plates,
+                                   read_units, rules)
 from kirlo.layout.caps import cap_array_layout
 from kirlo.layout.pair import pair_layout, placement
 from kirlo.params import PairParams, RingParams
@@ -229,6 +229,60 @@ def test_ota_sink_end_dummy_cut_fails(built, tmp_path):
     path = tmp_path / "ota.gds"
     layout.write(str(path))
     assert ota_failures(path) == f"ota_sink: row at y {centre_y(row[0][1]):.4f} starts with an active gate"
+
+
+# the comparator's latch pairs and input pair, with the comparator's nets
+
+def comparator_failures(path):
+    return "; ".join(check_cell(path, "comparator", catalog.CELLS["comparator"].params)
+                     .line("comparator").split(": ", 2)[2:])
+
+
+def test_comparator_subcells_judged(built):
+    result = check_cell(built["comparator"], "comparator", catalog.CELLS["comparator"].params)
+    assert result.passed, result.line("comparator")
+    groups = {name: set(part.centroids) for name, part in result.parts}
+    assert groups == {"comparator_pair": {"inp:dp,tail", "inn:dn,tail"},
+                      "comparator_ncross": {"on:dp,op", "op:dn,on"},
+                      "comparator_pcross": {"on:op,vdda", "op:on,vdda"}}
+    # the NMOS latch pair is common centroid, with its dummy rows
+    ncross = dict(result.parts)["comparator_ncross"]
+    assert ncross.notes == ["2 dummy rows without gaps"]
+
+
+def test_comparator_without_a_subcell_fails(built, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(built["comparator"]))
+    victim = layout.cell("comparator_ncross").cell_index()
+    for instance in list(layout.cell("comparator").each_inst()):
+        if instance.cell_index == victim:
+            instance.delete()
+    path = tmp_path / "comparator.gds"
+    layout.write(str(path))
+    assert comparator_failures(path) == "no instance of comparator_ncross"
+
+
+def test_comparator_pair_end_dummy_cut_fails(built, tmp_path):
+    # the input pair's first finger loses its poly over the diffusion, so its row starts on an active gate
+    layout = kdb.Layout()
+    layout.read(str(built["comparator"]))
+    instance = next(i for i in layout.cell("comparator").each_inst() if i.cell.name == "comparator_pair")
+    devices = read_devices(isolated(layout, layout.cell("comparator"), instance), "comparator_pair", dummy="vss")
+    row = rows_of(devices)[0]
+    assert row[0][0] == DUMMY and row[1][0] != DUMMY
+    shapes = layout.cell("comparator_pair").shapes(layout.layer(*LAYERS["poly"]))
+    poly = kdb.Region(shapes) - kdb.Region(in_dbu(row[0][1]))
+    shapes.clear()
+    shapes.insert(poly)
+    path = tmp_path / "comparator.gds"
+    layout.write(str(path))
+    assert comparator_failures(path) == \
+        f"comparator_pair: row at y {centre_y(row[0][1]):.4f} starts with an active gate"
+
+
+def test_block_without_known_subcells_fails():
+    with pytest.raises(CheckError, match="no matched subcells known for PairParams"):
+        block_cells("pair_id", catalog.CELLS["pair_id"].params)
 
 
 # synthetic faults on real gates
@@ -625,7 +679,7 @@ def test_empty_plate_list_fails():
     assert judge_plates([]).failures == ["no units"]
 
 
-@pytest.mark.parametrize("name", ["cap_array", "chopper_nvt", "ota"])
+@pytest.mark.parametrize("name", ["cap_array", "chopper_nvt", "ota", "comparator"])
 def test_unreadable_array_fails(tmp_path, name):
     for path in (tmp_path / "absent.gds", CASES / "garbled.gds"):
         with pytest.raises(ReadError):

@@ -126,10 +126,13 @@ def test_inner_net_label_stays_out_of_the_pins():
     assert "OBS\n    LAYER met1 ;\n      RECT 2.000 0.000 3.000 1.000 ;" in text
 
 
-@pytest.mark.parametrize("one, other", [("inp", "inn"), ("pp", "pn"), ("fp", "fn"), ("o1p", "o1n"), ("outp", "outn")])
-def test_ota_halves_see_the_same_wiring(cells, one, other):
+@pytest.mark.parametrize("cell, one, other", [
+    ("ota", "inp", "inn"), ("ota", "pp", "pn"), ("ota", "fp", "fn"), ("ota", "o1p", "o1n"), ("ota", "outp", "outn"),
+    ("comparator", "inp", "inn"), ("comparator", "dp", "dn"), ("comparator", "op", "on"),
+    ("comparator", "bp", "bn"), ("comparator", "cp", "cn")])
+def test_halves_see_the_same_wiring(cells, cell, one, other):
     # the top cell's own met3, via3 and met4 of each net, named by its labels, mirrored about the cell's centre
-    canvas, _ = cells["ota"]
+    canvas, _ = cells[cell]
     shapes = kdb.RecursiveShapeIterator(canvas.layout, canvas.cell, [])
     shapes.max_depth = 0
     l2n = kdb.LayoutToNetlist(shapes)
@@ -142,7 +145,7 @@ def test_ota_halves_see_the_same_wiring(cells, one, other):
     for name, layer in (("met3.label", metals[0]), ("met4.label", metals[2])):
         l2n.connect(layer, l2n.make_text_layer(canvas.layer(name), name))
     l2n.extract_netlist()
-    top = l2n.netlist().circuit_by_name("ota")
+    top = l2n.netlist().circuit_by_name(cell)
     centre = canvas.cell.bbox().center().x
     flip = kdb.Trans(kdb.Trans.M90, 2 * centre, 0)
     for name, layer in zip(names, metals):

@@ -10,6 +10,7 @@ from kirlo.checks.ring import CONTACT_GAP, ReadError, check, main
 from kirlo.layout.draw import Box, Canvas
 from kirlo.layout.rings import guard, tap_ring
 from kirlo.params import RingParams
+from kirlo.tech import LAYERS
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -252,6 +253,27 @@ def test_reported_size_and_contacts_by_hand(built):
     loop = result.loops[0]
     assert (loop.kind, round(loop.width, 3), round(loop.height, 3)) == ("p", 4.68, 4.68)
     assert (loop.licon, loop.mcon) == (34, 34)
+
+
+def test_comparator_ring_is_closed(built, tmp_path):
+    """The outer p ring holds every block's ring; cut across its bottom side, it fails."""
+    result = check(built / "comparator.gds", "comparator")
+    assert result.passed, result.failures
+    kinds = [loop.kind for loop in result.loops]
+    assert kinds[0] == "p" and kinds.count("p") == 6 and kinds.count("n") == 5
+
+    layout = kdb.Layout()
+    layout.read(str(built / "comparator.gds"))
+    top = layout.cell("comparator")
+    shapes = top.shapes(layout.layer(*LAYERS["tap"]))
+    outer = kdb.Region(shapes).merged()
+    box = outer.bbox()
+    slot = kdb.Box(box.center().x, box.bottom - 10, box.center().x + 1, box.bottom + 400)
+    shapes.clear()
+    shapes.insert(outer - kdb.Region(slot))
+    layout.write(str(tmp_path / "comparator.gds"))
+    text = "; ".join(check(tmp_path / "comparator.gds", "comparator").failures)
+    assert "open tap piece" in text
 
 
 # each gate in a ring that taps its body

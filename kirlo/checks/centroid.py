@@ -9,8 +9,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from kirlo.checks import gds
-from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, MirrorParams, OtaParams,
-                          PairParams, RingParams)
+from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, ComparatorParams, MirrorParams,
+                          OtaParams, PairParams, RingParams)
 from kirlo.tech import LAYERS, GRID
 
 TOLERANCE = GRID / 2
@@ -496,7 +496,7 @@ def check_units(path, cell_name, counts=None, planes=None, shield=False, dummy="
 def rules(params):
     """How a catalogued cell is checked: ("mos", options), ("caps", options), ("block", {}) for a block whose
     matched subcells are judged one by one, or None for a ring cell."""
-    if isinstance(params, OtaParams):
+    if isinstance(params, (OtaParams, ComparatorParams)):
         return "block", {}
     if isinstance(params, CapArrayParams):
         return "caps", {"counts": {f"c{k}": n for k, n in enumerate(params.groups)},
@@ -581,6 +581,17 @@ def check_block(path, cell_name, cells):
     return result
 
 
+def block_cells(name, params):
+    """The matched subcells of a block, as check_block takes them."""
+    if isinstance(params, OtaParams):
+        from kirlo.layout.ota import matched
+    elif isinstance(params, ComparatorParams):
+        from kirlo.layout.comparator import matched
+    else:
+        raise CheckError(f"no matched subcells known for {type(params).__name__}")
+    return matched(name, params)
+
+
 def check_cell(path, cell_name, params):
     """Check a catalogued cell by its parameters; None for a ring cell that holds no devices."""
     mode = rules(params)
@@ -595,8 +606,7 @@ def check_cell(path, cell_name, params):
         return None
     kind, options = mode
     if kind == "block":
-        from kirlo.layout.ota import matched
-        return check_block(path, cell_name, matched(cell_name, params))
+        return check_block(path, cell_name, block_cells(cell_name, params))
     if kind == "caps":
         return check_units(path, cell_name, **options)
     return check(path, cell_name, **options)

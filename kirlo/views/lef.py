@@ -57,6 +57,7 @@ def lef_text(layout, cell, ports, uses=None, internal=()):
         raise ValueError(f"{cell.name} must have its lower-left corner at the origin, not {box.p1}")
     pins = pin_shapes(cell, layout, ports, internal)
     lines = [
+        f"# {cell.name}, written by kirlo.views.lef from its drawn cell (make lef)",
         "VERSION 5.7 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

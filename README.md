@@ -15,12 +15,12 @@ The venv holds hdl21 and sky130-hdl21 7.0.0, and the netlists are written throug
 
 ## Catalogued cells
 
-Every cell is built from two-finger units that share their drain (chopper switches from single fingers round the quad), with one dummy finger at each row end, and sits inside a closed guard ring. The common-centroid cells also have a dummy row above and below. Every dummy gate is tied to the ring. The pair and the chopper quad are routed so that a half turn of the layout exchanges their matched devices, so both see the same wiring capacitance. A common-centroid pair of more than 18 units a device is folded into two pairs of rows, ABBA, BAAB, BAAB and ABBA for the OTA's sinks, and an interdigitated mirror of more than 18 units into two equal symmetric rows, so that every column still holds both devices equally. The catalogued cells are too short to be folded.
+Every cell is built from two-finger units that share their drain (chopper switches from single fingers round the quad), with one dummy finger at each row end, and sits inside a closed guard ring. The common-centroid cells also have a dummy row above and below. Every dummy gate is tied to the ring. The pair and the chopper quad are routed so that a half turn of the layout exchanges their matched devices, so both see the same wiring capacitance. A common-centroid pair of more than 18 units a device is folded into two pairs of rows, ABBA, BAAB, BAAB and ABBA for the OTA's sinks, and an interdigitated mirror of more than 18 units into two equal symmetric rows, so that every column still holds both devices equally. The catalogued cells are too short to be folded. A pair can also be cross-coupled, each gate on the other device's drain, and give each device a source of its own, as the comparator's latch pairs are. A dummy finger then parts the two devices wherever their sources meet in a row. In a single interdigitated row the shared source's track can be drawn between the two drains' tracks (`centre_source`), so that both drains lie beside it alike.
 
 | cell | use | device | W/L (um) | fingers | pattern | ring | size (um) |
 |---|---|---|---|---|---|---|---|
 | `pair_cc` | OTA input pair | pfet_01v8_lvt | 40 / 1 each | 8 each | common centroid, ABBA over BAAB | n tap | 21.00 x 27.40 |
-| `pair_id` | comparator input pair | nfet_01v8_lvt | 8 / 0.5 each | 4 each | interdigitated, AABBBBAA | p tap | 15.89 x 7.10 |
+| `pair_id` | interdigitated pair on its own | nfet_01v8_lvt | 8 / 0.5 each | 4 each | interdigitated, AABBBBAA | p tap | 15.89 x 7.10 |
 | `pair_nvt` | output common-mode sensing pair | nfet_03v3_nvt | 4 / 0.9 each | 4 each | interdigitated, AABBBBAA | p tap | 19.89 x 6.10 |
 | `mirror` | bias mirror 1:4 | nfet_01v8_lvt | 2 / 2 reference | 4 reference | common centroid, BBABB in two rows | p tap | 34.01 x 9.29 |
 | `mirror_cascode` | folding sink 1:2 with cascode | nfet_01v8_lvt | 2 / 2 under 2 / 0.5 | 4 and 4 reference | common centroid, BAB in two rows each | p tap | 26.97 x 17.21 |
@@ -30,14 +30,15 @@ Every cell is built from two-finger units that share their drain (chopper switch
 | `cap_array` | five binary bits, 1 to 16 units | cap_mim_m3_1 | 6.92 x 6.92 capm, 99.97 fF a unit | 31 units, 32 dummies | point-symmetric 5 x 7 grid in a ring of dummies | p tap | 88.21 x 89.00 |
 | `guard_ring_p`, `guard_ring_n`, `guard_ring_double` | the ring primitive alone | | | | | p, n, p inside n | 4.93, 5.04, 7.14 square |
 
-Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner). The `ota` cell is catalogued too, with the parameters that the sizing gives the default sensor; it is described under OTA layout. The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
+Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner). The `ota` cell is catalogued too, with the parameters that the sizing gives the default sensor; it is described under OTA layout. The `comparator` cell is catalogued with the parameters of `kirlo.design.comparator` and is described under Comparator. The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
 
 | cell | ports |
 |---|---|
-| pairs | `da`, `db` drains, `ga`, `gb` gates, `s` common source (met3), `b` body ring (met1) |
+| pairs | `da`, `db` drains, `ga`, `gb` gates (none when cross-coupled), `s` common source or `sa`, `sb` own sources (met3), `b` body ring (met1) |
 | `mirror` | `iin` reference input (drain and gates), `out`, `s`, `b` |
 | `mirror_cascode` | `iin` (cascode drain and lower gates), `out`, `vcas` cascode gates, `s`, `b` |
 | choppers | `ip`, `in` inputs, `op`, `on` outputs, `ck` (straight), `ckb` (crossed), `b` |
+| `comparator` | `inp`, `inn` inputs, `latch` clock, `dout` (high when `inp` is above `inn`), `doutb`, `vdda`, `vss` (outer ring, met1) |
 | `cap_array` | `top` common top plate (met4), `c0` to `c4` bottom plates by group (met3), `b` ring, plane, shield and dummies |
 | ring cells | `b` inner ring, `guard` outer ring of the double ring |
 
@@ -135,7 +136,7 @@ The extracted wiring capacitance of the five pairs, from `make netcaps` (`signof
 | `o1p` / `o1n` | 36.04 | 35.51 | 1.50% |
 | `outp` / `outn` | 333.95 | 336.80 | 0.85% |
 
-The top cell's wiring of each pair is an exact mirror image (`tests/test_layout.py::test_ota_halves_see_the_same_wiring`). What differs comes from inside the blocks. The ICMFB's sensing pair was first drawn interdigitated in one row, which stacked both gate tracks on one side and left `inp` 1.05 fF above `inn`. Drawn common-centroid it leaves 0.02 fF. The sinks' folded rows put 71 fF between `pp` and `pn`, and those two nets' wiring costs the loop about 5 degrees of phase margin at ff_cold.
+The top cell's wiring of each pair is an exact mirror image (`tests/test_layout.py::test_halves_see_the_same_wiring`). What differs comes from inside the blocks. The ICMFB's sensing pair was first drawn interdigitated in one row, which stacked both gate tracks on one side and left `inp` 1.05 fF above `inn`. Drawn common-centroid it leaves 0.02 fF. The sinks' folded rows put 71 fF between `pp` and `pn`, and those two nets' wiring costs the loop about 5 degrees of phase margin at ff_cold.
 
 On the extracted netlist `signoff run` finds every OTA row met but the two that the headroom bench measures (`taskset -c 0,1 signoff run signoff/cdc_frontend.toml`, run 2026-12-20; the schematic column is the run of 2026-12-19). The worst corner of each:
 
@@ -154,6 +155,64 @@ The wiring costs the loops 9 to 15 degrees, mostly on the folding nodes and on t
 
 The planted fault that halves Cc on both sides (`tests/faults/comp_cap_halved.patch`) takes the phase margin on the extraction to 35.6 degrees at ff_cold, and five of the seven corners fall under the row's 55.
 
+## Comparator
+
+The `comparator` cell decides the sign of the integrator's output when `latch` rises at the start of p1. It is a StrongArm latch with an NMOS input pair, followed on each side by two inverters and then by an SR latch of two NAND gates that holds `dout` and `doutb` until the next decision. While `latch` is low, four PMOS switches hold both latch nodes (`op`, `on`) and both drains of the input pair (`dp`, `dn`) at vdda and the NMOS tail is off, so no node keeps charge from the previous decision. When `latch` rises, the pair discharges `dp` and `dn`, the side with the higher input faster, and the cross-coupled NMOS and PMOS pairs regenerate. `op` falls when `inp` is above `inn`, and that sets `dout` high. Once the latch has decided, every path from vdda to vss holds an off device, so the cell draws only leakage in either state of `latch`. `kirlo/circuits/comparator.py` builds it from the pair generator and single devices with end dummies, as the OTA is built.
+
+The inverters keep the NAND gates off the latch nodes. A NAND gate loads its input differently in each of its two states, and with the gates on `op` and `on` directly the sign flipped at +0.6 mV on a rising input and at -0.6 mV on a falling one at tt. With the inverters both directions flip at the same point.
+
+| device | kit device | W/L (um) | fingers | drawn as |
+|---|---|---|---|---|
+| input pair | nfet_01v8_lvt | 50 / 1 each | 8 each | interdigitated, AABBBBAA, source track between the drains' tracks |
+| tail | nfet_01v8_lvt | 2 / 0.5 | 2 | single device |
+| NMOS latch pair, each on its own input drain | nfet_01v8_lvt | 1.68 / 0.5 each | 4 each | common centroid, AB over BA |
+| PMOS latch pair | pfet_01v8_lvt | 1.68 / 1 each | 4 each | interdigitated, source track between the drains' tracks |
+| precharge switches | pfet_01v8_lvt | 0.42 / 1 | 1 | single devices |
+| inverters and NAND gates | nfet_01v8_lvt, pfet_01v8_lvt | 0.42 / 0.35, 0.42 / 1 | 1 | single devices |
+
+`kirlo.design.comparator` sizes the input pair from the kit's threshold mismatch of nfet_01v8_lvt, the model parameter `sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt` of 5.456 mV um, which each device adds over sqrt(W L). Two devices of 50 / 1 um differ by 1.09 mV at one sigma, and 40 mismatch samples of the whole cell at tt gave 1.13 mV about a mean of -0.11 mV on the schematic and 0.94 mV about 0.30 mV on the extraction. The length of 1 um keeps the kickback small and puts the threshold at ss_cold at 0.56 V, where 0.35 um gives 0.62 V and leaves the pair in weak inversion at vcmo. The pair's channel is most of the charge that a decision takes from vdda, about 2.6 fC per micron of each device's width, so that charge grows as 1 / sigma^2 and every other device is kept small. Every PMOS is 1 um long because pfet_01v8_lvt leaks 0.68 uA per micron of width at 0.35 um at ff_hot and 19 nA at 1 um, and four to eight of them hold vdda across them in either state of `latch`.
+
+We check the cell by hand with ngspice, with 1 mV between the inputs, each input behind 5 kOhm and 2 pF, and `latch` at 1 MHz with 450 ns high. The decision time runs from `latch` rising to `dout` or `doutb` crossing half of vdda, the charge is vdda's over one cycle, and the kickback is the peak-to-peak disturbance of one input (common mode) and of the difference during p1. The supply current is vdda's with `latch` held low and held high. The sign-off figures come from the comparator bench on the extraction.
+
+| figure | schematic | extraction |
+|---|---|---|
+| decision time with 1 mV (ns) | 4.6 (ff_cold) to 7.9 (ss_cold) | 9.7 (ff_hot) to 19.9 (ss_cold) |
+| charge per decision (pC) | 0.27 (ss_cold) to 0.47 (ff_hot) | 0.45 (ss_cold) to 0.67 (ff_hot) |
+| kickback on one input, peak to peak (mV) | 31 (ss_cold) to 62 (ff_hot) | 28 (ss_cold) to 57 (ff_hot) |
+| kickback on the difference, peak to peak (mV) | 3.6 (ss_cold) to 4.1 (ff_hot) | 2.1 (ss_cold) to 3.4 (ff_hot) |
+| supply current, `latch` low and high (nA) | 0.07 and 0.09 (tt), 32 and 78 (ff_hot) | 0.12 and 0.10 (tt), 34 and 84 (ff_hot) |
+| offset without mismatch, tt (mV) | -0.17 | 0.42 |
+
+At ff_hot the extraction's charge and leakage add up to 0.73 uA at 1 MHz. `tests/test_comparator.py` runs the schematic at tt and requires the right sign for plus and minus 1 mV and under 3 nA of supply current with `latch` held low and held high.
+
+## Comparator layout
+
+The `comparator` cell is 46.93 x 55.73 um (2,615 um2) and is drawn by `kirlo/layout/comparator.py` with the OTA's block assembly (`kirlo/layout/block.py`). On the axis sit, from the bottom up, the tail, the input pair, the NMOS latch pair and the PMOS latch pair, each a subcell. The p side's precharge switches, the NMOS of its inverters and NAND gate, and their PMOS are three arrays of single devices whose mirror images carry the n side. The switches sit beside the NMOS latch pair, the NMOS logic beside the PMOS latch pair and the PMOS logic above it. Every block has its own closed ring and a p ring on vss surrounds the cell.
+
+| port | pad |
+|---|---|
+| `latch` | on the axis at the bottom edge |
+| `inp`, `inn` | bottom edge, 3.2 um left and right of the axis |
+| `vdda` | bottom edge, 6.4 um left of the axis |
+| `dout`, `doutb` | bottom edge, 9.6 um left and right of the axis |
+| `vss` | the outer ring (met1) |
+
+Every pad but `vss` is a met4 square on a routing point.
+
+`inp`/`inn`, `dp`/`dn`, `op`/`on`, `bp`/`bn`, `cp`/`cn` and `sp`/`sn` are routed on the left and mirrored. The latch pairs are cross-coupled inside their subcells, so `op` and `on` stay on their own sides. `dout` and `doutb` cross the axis in the SR latch and are routed plainly. The NMOS latch pair is drawn common centroid, because each of its devices sits on its own source: in one interdigitated row the outer device brings twice the source diffusion of the inner one onto its node, which gave 0.7 mV of offset on the schematic. The input pair and the PMOS latch pair keep one interdigitated row each, with the shared source's track drawn between the two drains' tracks. Side by side, the drain beside the source's track took 3 fF more from the tail on the extraction and the offset moved by 0.6 mV. What is left between `dp` and `dn`, 0.7 fF, comes mostly from `dp`'s track lying outermost, next to the pair's ring, and the extraction's offset without mismatch is 0.42 mV against the schematic's -0.17 mV.
+
+The extracted wiring capacitance of the mirrored pairs, from `signoff extract signoff/cdc_frontend.toml comparator`:
+
+| pair | first (fF) | second (fF) |
+|---|---|---|
+| `inp` / `inn` | 17.77 | 16.47 |
+| `dp` / `dn` | 22.26 | 21.53 |
+| `op` / `on` | 27.42 | 27.94 |
+| `bp` / `bn` | 9.01 | 9.01 |
+| `cp` / `cn` | 9.14 | 9.14 |
+
+`make centroid` judges the comparator's three pairs in `build/gds/comparator.gds` with the nets that the top cell's labels give them, and `make ringcheck` finds the outer ring closed, with every gate inside a ring that taps its body.
+
 ## Design study
 
 The block's sizing is code that can be rerun for another sensor. `sensors/default.toml` describes the default sensor (2.0 pF nominal, 0.5 pF span, 1 MHz, N = 1024, 1.5 pF on the sense pin), and `python -m kirlo.design.sizing --sensor FILE` derives Cref, the trim unit and C-2C section, Cint, the ICMFB capacitors, the OTA's load in p2 and its crossing target, and the OTA's devices, currents and Cc from it. It prints the current budget, the headroom of every saturated device at the seven corners, the crossing at the slowest corner, the output pole against the crossing, the integrator step, the settling in p2, the kT/C noise against the LSB, the output common-mode loop's crossing against its extra poles, the phase margin with Cc as sized and halved, the OTA's thermal noise, and the ICMFB's transconductance, gain, time constant and residue in p2. A sensor whose budgets do not close (60 uA for the OTA and comparator, say) is refused with the figures and a non-zero exit. `make sizing` writes the same note, and `doc/sizing.md` is the committed copy for the default sensor.
@@ -163,6 +222,7 @@ The block's sizing is code that can be rerun for another sensor. `sensors/defaul
 | `kirlo/design/resolution.py` | resolution of an incremental loop of any order (10 bits first order, 19 bits second order at N = 1024), checked against brute-force simulations of ideal loops |
 | `kirlo/design/gmid.py` | gm/Id, current density, gds (at 0.3 and 0.45 V of Vds) and Vdsat of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the seven corners, swept with ngspice into `kirlo/design/tables` (`make tables`); CI re-simulates one point of each table |
 | `kirlo/design/sizing.py` | the hand sizing, the OTA's parameters (`ota_params`) and the design note |
+| `kirlo/design/comparator.py` | the comparator's parameters (`comparator_params`), its input pair from the kit's mismatch coefficient |
 | `kirlo/design/modulator.py` | the behavioural first-order incremental loop in the charge domain: sense and summing-node capacitances, the swap, the ICMFB with finite gain, its settling residue, its output's swing and its capacitors planned or switched, finite OTA gain and settling residue, the C-2C weights and the comparator offset |
 | `kirlo/kit.py` | the kit's model files of each corner, included directly for fast ngspice starts |
 
@@ -176,9 +236,9 @@ The block's sizing is code that can be rerun for another sensor. `sensors/defaul
 |---|---|
 | `kirlo/tech.py` | SKY130 layer numbers and the rule values that the drawing code uses |
 | `kirlo/params.py` | parameter classes, which refuse values outside the kit or the project's rules |
-| `kirlo/circuits/`, `kirlo/netlist.py` | netlist descriptions of the primitives and the OTA, and their SPICE through Hdl21 or plain |
+| `kirlo/circuits/`, `kirlo/netlist.py` | netlist descriptions of the primitives, the OTA and the comparator, and their SPICE through Hdl21 or plain |
 | `kirlo/patterns.py` | placement patterns: the order of units and fingers along each row |
-| `kirlo/layout/` | devices, taps and rings, the array router, and the pair, mirror, chopper and ring generators |
+| `kirlo/layout/` | devices, taps and rings, the array router, the pair, mirror, chopper and ring generators, and the block assembly of the OTA and the comparator |
 | `kirlo/views/` | LEF abstracts, and the capacitor array report |
 | `kirlo/checks/` | common-centroid check (`make centroid`) and guard-ring check (`make ringcheck`), both read from the GDS |
 | `kirlo/catalog.py` | the catalogued cells |
