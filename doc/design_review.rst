@@ -64,7 +64,7 @@ Findings
      - The reset shorted the outputs through an LVT switch at 0.6 V. With the OTA open in differential mode, its offset pushes the whole second-stage current through 10.6 kOhm at tt, leaving 0.13 V on Cint (about one count), or through 162 kOhm at ss and -40 C, where the outputs rail.
      - medium
      - The output short is a native nfet_03v3_nvt of about 10/0.5 um, with under 5 mV across it at 12 uA at ff and 125 C.
-     - A reset bench at ss_cold and ff_hot with a 5 mV offset source, printing the differential output when rst releases (frontend, step 9, not written yet). This bench is still missing from the bench list in kirlo architecture, section Benches and rows.
+     - A reset bench at ss_cold and ff_hot with a 5 mV offset source, printing the differential output when rst releases (frontend, step 9, not written yet). This bench is still missing from the bench list in kirlo architecture, section Benches and rows. A probe of the kickback deck on 2026-12-20 released the extracted OTA from shorted outputs, with its summing nodes 2.5 mV apart, into the p1 hold, and at ss_cold both outputs ran to vdda within 1 us, with or without the comparator, while the schematic and the other corners settled (``miss:ota:reset_release``). The signed-off kickback bench starts the OTA from DC servos instead.
    * - R10
      - Native CMFB sensing pairs that drive the load gates directly have a Vds of -0.13 V at ff and 125 C, so the common-mode loop has no gain there. The kit models the native device only for L from 0.5 to 0.908 um.
      - medium

@@ -1,0 +1,6 @@
+* Matching constants with a garbled value, for kirlo.design.comparator_hand
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-O3 ;  Nmos LowVt VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT, twice
