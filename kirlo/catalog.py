@@ -38,7 +38,7 @@ CELLS = _entries(
     # OTA input pair: pfet_01v8_lvt 40/1 um, four units of 2 x 5 um per device
     Entry("pair_cc", PairParams("pfet_01v8_lvt", w=40, l=1, fingers=8, ring=N_RING, pattern="cc"),
           pair, pair_layout),
-    # comparator input pair: nfet_01v8_lvt 8/0.5 um
+    # interdigitated pair on its own: nfet_01v8_lvt 8/0.5 um
     Entry("pair_id", PairParams("nfet_01v8_lvt", w=8, l=0.5, fingers=4, ring=P_RING, pattern="id"),
           pair, pair_layout),
     # output common-mode sensing pair: native nfet_03v3_nvt 4/0.9 um
