@@ -154,11 +154,8 @@ def write_spice(circuit, path=None):
 PARAMETER = re.compile(r"(\w+)\s*=\s*'?([^'\s]+)'?")
 
 
-def read_devices(text):
-    """Devices of the first subcircuit of a SPICE text: sorted (model, terminals, w, l, nf) tuples.
-
-    Raises ValueError on a line it cannot read.
-    """
+def logical_lines(text):
+    """Lines of a SPICE text without comments, continuations joined. Raises ValueError on a stray '+'."""
     logical = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -170,8 +167,16 @@ def read_devices(text):
             logical[-1] += " " + line[1:]
         else:
             logical.append(line)
+    return logical
+
+
+def read_devices(text):
+    """Devices of the first subcircuit of a SPICE text: sorted (model, terminals, w, l, nf) tuples.
+
+    Raises ValueError on a line it cannot read.
+    """
     ports, devices, inside = None, [], False
-    for line in logical:
+    for line in logical_lines(text):
         word = line.split()[0].lower()
         if word == ".subckt":
             if inside:

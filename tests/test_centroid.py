@@ -187,8 +187,8 @@ OTA_GROUPS = {"ref": 4, "tail": 2, "chin": 4, "pair": 2, "sink": 2, "chfold": 4,
               "second": 2, "sload": 2, "icms": 2, "fold": 2, "cc": 2}
 
 
-def ota_failures(path):
-    return "; ".join(check_cell(path, "ota", catalog.CELLS["ota"].params).line("ota").split(": ", 2)[2:])
+def block_failures(path, cell):
+    return "; ".join(check_cell(path, cell, catalog.CELLS[cell].params).line(cell).split(": ", 2)[2:])
 
 
 def test_ota_subcells_judged(built):
@@ -201,42 +201,7 @@ def test_ota_subcells_judged(built):
     assert groups["ota_cc"] == {"outp", "outn"}
 
 
-def test_ota_without_a_subcell_fails(built, tmp_path):
-    layout = kdb.Layout()
-    layout.read(str(built["ota"]))
-    second = layout.cell("ota_second").cell_index()
-    for instance in list(layout.cell("ota").each_inst()):
-        if instance.cell_index == second:
-            instance.delete()
-    path = tmp_path / "ota.gds"
-    layout.write(str(path))
-    assert ota_failures(path) == "no instance of ota_second"
-
-
-def test_ota_sink_end_dummy_cut_fails(built, tmp_path):
-    # the first finger of an active row of the sink loses its poly over the diffusion, which leaves the row
-    # starting on an active gate; both of that dummy's columns are on vss, so nothing else changes
-    layout = kdb.Layout()
-    layout.read(str(built["ota"]))
-    instance = next(i for i in layout.cell("ota").each_inst() if i.cell.name == "ota_sink")
-    devices = read_devices(isolated(layout, layout.cell("ota"), instance), "ota_sink", dummy="vss")
-    row = next(r for r in rows_of(devices) if any(group != DUMMY for group, _ in r))
-    assert row[0][0] == DUMMY and row[1][0] != DUMMY
-    shapes = layout.cell("ota_sink").shapes(layout.layer(*LAYERS["poly"]))
-    poly = kdb.Region(shapes) - kdb.Region(in_dbu(row[0][1]))
-    shapes.clear()
-    shapes.insert(poly)
-    path = tmp_path / "ota.gds"
-    layout.write(str(path))
-    assert ota_failures(path) == f"ota_sink: row at y {centre_y(row[0][1]):.4f} starts with an active gate"
-
-
 # the comparator's latch pairs and input pair, with the comparator's nets
-
-def comparator_failures(path):
-    return "; ".join(check_cell(path, "comparator", catalog.CELLS["comparator"].params)
-                     .line("comparator").split(": ", 2)[2:])
-
 
 def test_comparator_subcells_judged(built):
     result = check_cell(built["comparator"], "comparator", catalog.CELLS["comparator"].params)
@@ -250,34 +215,37 @@ def test_comparator_subcells_judged(built):
     assert ncross.notes == ["2 dummy rows without gaps"]
 
 
-def test_comparator_without_a_subcell_fails(built, tmp_path):
+# a block without one of its matched subcells, and a subcell's row that starts on an active gate
+@pytest.mark.parametrize("cell, victim", [("ota", "ota_second"), ("comparator", "comparator_ncross")])
+def test_block_without_a_subcell_fails(built, tmp_path, cell, victim):
     layout = kdb.Layout()
-    layout.read(str(built["comparator"]))
-    victim = layout.cell("comparator_ncross").cell_index()
-    for instance in list(layout.cell("comparator").each_inst()):
-        if instance.cell_index == victim:
+    layout.read(str(built[cell]))
+    index = layout.cell(victim).cell_index()
+    for instance in list(layout.cell(cell).each_inst()):
+        if instance.cell_index == index:
             instance.delete()
-    path = tmp_path / "comparator.gds"
+    path = tmp_path / f"{cell}.gds"
     layout.write(str(path))
-    assert comparator_failures(path) == "no instance of comparator_ncross"
+    assert block_failures(path, cell) == f"no instance of {victim}"
 
 
-def test_comparator_pair_end_dummy_cut_fails(built, tmp_path):
-    # the input pair's first finger loses its poly over the diffusion, so its row starts on an active gate
+# the first finger of an active row loses its poly over the diffusion, which leaves the row starting on an
+# active gate; both of that dummy's columns are on vss, so nothing else changes
+@pytest.mark.parametrize("cell, victim", [("ota", "ota_sink"), ("comparator", "comparator_pair")])
+def test_block_end_dummy_cut_fails(built, tmp_path, cell, victim):
     layout = kdb.Layout()
-    layout.read(str(built["comparator"]))
-    instance = next(i for i in layout.cell("comparator").each_inst() if i.cell.name == "comparator_pair")
-    devices = read_devices(isolated(layout, layout.cell("comparator"), instance), "comparator_pair", dummy="vss")
-    row = rows_of(devices)[0]
+    layout.read(str(built[cell]))
+    instance = next(i for i in layout.cell(cell).each_inst() if i.cell.name == victim)
+    devices = read_devices(isolated(layout, layout.cell(cell), instance), victim, dummy="vss")
+    row = next(r for r in rows_of(devices) if any(group != DUMMY for group, _ in r))
     assert row[0][0] == DUMMY and row[1][0] != DUMMY
-    shapes = layout.cell("comparator_pair").shapes(layout.layer(*LAYERS["poly"]))
+    shapes = layout.cell(victim).shapes(layout.layer(*LAYERS["poly"]))
     poly = kdb.Region(shapes) - kdb.Region(in_dbu(row[0][1]))
     shapes.clear()
     shapes.insert(poly)
-    path = tmp_path / "comparator.gds"
+    path = tmp_path / f"{cell}.gds"
     layout.write(str(path))
-    assert comparator_failures(path) == \
-        f"comparator_pair: row at y {centre_y(row[0][1]):.4f} starts with an active gate"
+    assert block_failures(path, cell) == f"{victim}: row at y {centre_y(row[0][1]):.4f} starts with an active gate"
 
 
 def test_block_without_known_subcells_fails():

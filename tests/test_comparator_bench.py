@@ -133,6 +133,7 @@ def test_offset_sigma_against_the_samples(tmp_path):
     (lambda text: re.sub(r" w='?", " w=x", text, count=1), "without plain w"),
     (lambda text: before_ends(text, "rstray a b 1k"), "cannot read line"),
     (lambda text: "", "no complete .subckt"),
+    (lambda text: "+ w=1\n" + text, "continuation with nothing before it"),
 ])
 def test_garbled_netlist_fails(tmp_path, change, message):
     with pytest.raises(hand.EstimateError, match=message):

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kirlo import kit
-from kirlo.netlist import PARAMETER
+from kirlo.netlist import PARAMETER, logical_lines
 
 NETLIST = kit.ROOT / "spice" / "comparator.spice"
 RUNS = kit.ROOT / "build" / "comparator_hand"
@@ -146,17 +146,10 @@ def cell_text(netlist=None):
 
 def read_cell(text):
     """Ports and MOS devices of the first subcircuit of a flat SPICE netlist."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise EstimateError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    try:
+        lines = logical_lines(text)
+    except ValueError as error:
+        raise EstimateError(str(error)) from None
     ports, devices = None, []
     for line in lines:
         word = line.split()[0].lower()

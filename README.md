@@ -172,7 +172,7 @@ The inverters keep the NAND gates off the latch nodes. A NAND gate loads its inp
 
 `kirlo.design.comparator` sizes the input pair from the kit's threshold mismatch of nfet_01v8_lvt, the model parameter `sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt` of 5.456 mV um, which each device adds over sqrt(W L). Two devices of 50 / 1 um differ by 1.09 mV at one sigma, and 40 mismatch samples of the whole cell at tt gave 1.13 mV about a mean of -0.11 mV on the schematic and 0.94 mV about 0.30 mV on the extraction. The length of 1 um keeps the kickback small and puts the threshold at ss_cold at 0.56 V, where 0.35 um gives 0.62 V and leaves the pair in weak inversion at vcmo. The pair's channel is most of the charge that a decision takes from vdda, about 2.6 fC per micron of each device's width, so that charge grows as 1 / sigma^2 and every other device is kept small. Every PMOS is 1 um long because pfet_01v8_lvt leaks 0.68 uA per micron of width at 0.35 um at ff_hot and 19 nA at 1 um, and four to eight of them hold vdda across them in either state of `latch`.
 
-We check the cell by hand with ngspice, with 1 mV between the inputs, each input behind 5 kOhm and 2 pF, and `latch` at 1 MHz with 450 ns high. The decision time runs from `latch` rising to `dout` or `doutb` crossing half of vdda, the charge is vdda's over one cycle, and the kickback is the peak-to-peak disturbance of one input (common mode) and of the difference during p1. The supply current is vdda's with `latch` held low and held high. The sign-off figures come from the comparator and kickback benches on the extraction, and `doc/comparator.md` gives them with the hand checks of the offset and the decision time.
+The table below comes from one-off ngspice runs of 2026-12-20, made while sizing with decks that are not in the repository (the kit header of `kirlo.kit`, one thread, at each corner named), with 1 mV between the inputs, each input behind 5 kOhm and 2 pF, and `latch` at 1 MHz with 450 ns high. The decision time runs from `latch` rising to `dout` or `doutb` crossing half of vdda, the charge is vdda's over one cycle, and the kickback is the peak-to-peak disturbance of one input (common mode) and of the difference during p1. The supply current is vdda's with `latch` held low and held high. The sign-off figures come from the comparator and kickback benches on the extraction, and `doc/comparator.md` gives them with the hand checks of the offset and the decision time.
 
 | figure | schematic | extraction |
 |---|---|---|
