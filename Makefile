@@ -4,7 +4,7 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv views gds spice lef update capreport netcaps sizing tables test centroid ringcheck check clean
+.PHONY: all venv views gds spice lef update capreport netcaps trimcaps sizing tables test centroid ringcheck check clean
 
 all: views
 
@@ -38,6 +38,11 @@ netcaps: gds
 	signoff extract signoff/cdc_frontend.toml ota
 	$(PY) -m kirlo.views.netcaps build/extracted/ota.spice build/doc/ota_nets.md
 
+# parasitic capacitance on the trim array's C-2C inner nodes, from signoff's extraction; fails past the sizing's limit
+trimcaps: gds
+	signoff extract signoff/cdc_frontend.toml trim_array
+	$(PY) -m kirlo.views.trimcaps build/extracted/trim_array.spice build/doc/trim_caps.md
+
 # design note from the sensor description and the gm/Id tables
 sizing: venv
 	$(PY) -m kirlo.design.sizing --doc build/doc/sizing.md > /dev/null
@@ -47,10 +52,10 @@ tables: venv
 	$(PY) -m kirlo.design.gmid
 
 # copy the rebuilt small views and reports over the committed ones
-update: spice lef capreport netcaps sizing
+update: spice lef capreport netcaps trimcaps sizing
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
-	cp build/doc/cap_array.md build/doc/ota_nets.md build/doc/sizing.md doc/
+	cp build/doc/cap_array.md build/doc/ota_nets.md build/doc/trim_caps.md build/doc/sizing.md doc/
 
 test: views
 	$(PY) -m pytest
@@ -61,7 +66,7 @@ centroid: gds
 ringcheck: gds
 	$(PY) -m kirlo.checks.ring --catalog build/gds
 
-check: views capreport netcaps
+check: views capreport netcaps trimcaps
 	@t0=$$(date +%s); $(PY) -m pytest; rc=$$?; echo "pytest: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 	@t0=$$(date +%s); signoff run signoff/cdc_frontend.toml; rc=$$?; echo "signoff run: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 

@@ -11,6 +11,7 @@ from kirlo.circuits.mirror import cascode_mirror, mirror
 from kirlo.circuits.ota import ota
 from kirlo.circuits.pair import pair
 from kirlo.circuits.ring import ring
+from kirlo.circuits.trim import trim_array
 from kirlo.layout.caps import cap_array_layout
 from kirlo.layout.chopper import chopper_layout
 from kirlo.layout.comparator import comparator_layout
@@ -18,6 +19,7 @@ from kirlo.layout.mirror import cascode_mirror_layout, mirror_layout
 from kirlo.layout.ota import ota_layout
 from kirlo.layout.pair import pair_layout
 from kirlo.layout.ringcell import ring_layout
+from kirlo.layout.trim import trim_array_layout
 
 
 @dataclass(frozen=True)
@@ -77,12 +79,16 @@ def block_params(name, sensor=None):
         return sizing.ota_params(sizing.size(sensor))
     if name == "comparator":
         return comparator_params()
+    if name == "trim_array":
+        from kirlo.design.trim import trim_params
+        return trim_params(sizing.size(sensor))
     raise KeyError(name)
 
 
-# the OTA from the sizing of the default sensor, and the comparator, which no sensor changes
+# the OTA and the trim array from the sizing of the default sensor, and the comparator, which no sensor changes
 CELLS["ota"] = Entry("ota", block_params("ota"), ota, ota_layout)
 CELLS["comparator"] = Entry("comparator", block_params("comparator"), comparator, comparator_layout)
+CELLS["trim_array"] = Entry("trim_array", block_params("trim_array"), trim_array, trim_array_layout)
 
 
 def circuit(name):

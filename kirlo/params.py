@@ -443,3 +443,45 @@ class ComparatorParams:
             value = getattr(self, name)
             _require((value.cross, value.split) == (cross, split), f"{name} wiring",
                      f"cross={value.cross}, split={value.split}", f"cross={cross}, split={split}")
+
+
+# trim array
+
+BINARY_BITS, LADDER_BITS = 5, 3
+
+
+@dataclass(frozen=True)
+class TrimArrayParams:
+    binary: CapArrayParams      # one group per binary bit, LSB first, under the common top plate on sense
+    bridge: float               # capm sides of the C-2C section, um
+    shunt: float
+    series: float
+    termination: float
+    reset: MosParams            # inner-node reset to vcmo, a lone NMOS (design review R20)
+    gate_n: MosParams           # NAND of the bit and the excitation's complement, two NMOS in series
+    gate_p: MosParams
+    driver_n: MosParams         # inverters that drive the bottom plates from vddd
+    driver_p: MosParams
+    binary_bits: int = BINARY_BITS
+    ladder_bits: int = LADDER_BITS
+
+    def __post_init__(self):
+        bits = (self.binary_bits, self.ladder_bits)
+        _require(bits == (BINARY_BITS, LADDER_BITS), "trim bits (binary, C-2C)", bits,
+                 f"{BINARY_BITS} + {LADDER_BITS}, the 8-bit trim of the front end")
+        groups = tuple(2 ** k for k in range(self.binary_bits))
+        _require(self.binary.groups == groups, "binary groups", self.binary.groups, f"{groups}, one per bit")
+        for name in ("bridge", "shunt", "series", "termination"):
+            side = getattr(self, name)
+            _require(isinstance(side, (int, float)) and not isinstance(side, bool) and 1.0 <= side <= 30.0, name, side,
+                     "1 to 30 um (capm width)")
+            _on_grid(name, side)
+        _kind("reset", self.reset, "nfet_01v8_lvt")
+        _require(self.reset.fingers == 1, "reset fingers", self.reset.fingers, "1, a lone switch on each inner node")
+        for name, device in (("gate_n", "nfet_01v8_lvt"), ("gate_p", "pfet_01v8_lvt"),
+                             ("driver_n", "nfet_01v8_lvt"), ("driver_p", "pfet_01v8_lvt")):
+            _kind(name, getattr(self, name), device)
+
+    @property
+    def bits(self):
+        return self.binary_bits + self.ladder_bits

@@ -10,7 +10,7 @@ import klayout.db as kdb
 
 from kirlo.checks import gds
 from kirlo.params import (CapArrayParams, CascodeMirrorParams, ChopperParams, ComparatorParams, MirrorParams,
-                          OtaParams, PairParams, RingParams)
+                          OtaParams, TrimArrayParams, PairParams, RingParams)
 from kirlo.tech import LAYERS, GRID
 
 TOLERANCE = GRID / 2
@@ -496,7 +496,7 @@ def check_units(path, cell_name, counts=None, planes=None, shield=False, dummy="
 def rules(params):
     """How a catalogued cell is checked: ("mos", options), ("caps", options), ("block", {}) for a block whose
     matched subcells are judged one by one, or None for a ring cell."""
-    if isinstance(params, (OtaParams, ComparatorParams)):
+    if isinstance(params, (OtaParams, ComparatorParams, TrimArrayParams)):
         return "block", {}
     if isinstance(params, CapArrayParams):
         return "caps", {"counts": {f"c{k}": n for k, n in enumerate(params.groups)},
@@ -587,6 +587,8 @@ def block_cells(name, params):
         from kirlo.layout.ota import matched
     elif isinstance(params, ComparatorParams):
         from kirlo.layout.comparator import matched
+    elif isinstance(params, TrimArrayParams):
+        from kirlo.layout.trim import matched
     else:
         raise CheckError(f"no matched subcells known for {type(params).__name__}")
     return matched(name, params)

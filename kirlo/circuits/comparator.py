@@ -1,15 +1,11 @@
 """Dynamic latched comparator: a StrongArm latch, precharged while latch is low, and an SR latch of NAND gates that
 holds the decision."""
 
-from kirlo.circuits.dummies import single_dummies
+from kirlo.circuits.dummies import add_single, mos
 from kirlo.circuits.pair import pair
-from kirlo.netlist import Circuit, Mos
+from kirlo.netlist import Circuit
 
 PORTS = ["inp", "inn", "latch", "dout", "doutb", "vdda", "vss"]
-
-
-def _mos(name, params, d, g, s, b):
-    return Mos(name, params.device, {"d": d, "g": g, "s": s, "b": b}, params.w, params.l, params.fingers)
 
 
 def comparator(name, params):
@@ -17,11 +13,10 @@ def comparator(name, params):
     circuit = Circuit(name, list(PORTS))
 
     def add(device):
-        circuit.devices.append(device)
-        circuit.devices.extend(single_dummies(device))
+        add_single(circuit, device)
 
     # StrongArm latch: op falls when inp is above inn
-    add(_mos("MT", p.tail, "tail", "latch", "vss", "vss"))
+    add(mos("MT", p.tail, "tail", "latch", "vss", "vss"))
     circuit.place(pair("pair", p.pair), "pair",
                   {"da": "dp", "db": "dn", "ga": "inp", "gb": "inn", "s": "tail", "b": "vss"})
     circuit.place(pair("ncross", p.ncross), "ncross", {"da": "op", "db": "on", "sa": "dp", "sb": "dn", "b": "vss"})
@@ -29,21 +24,21 @@ def comparator(name, params):
 
     # every inner node back at vdda while latch is low, so that no decision leaves charge for the next
     for node in ("op", "on", "dp", "dn"):
-        add(_mos("MR" + node.upper(), p.reset, node, "latch", "vdda", "vdda"))
+        add(mos("MR" + node.upper(), p.reset, node, "latch", "vdda", "vdda"))
 
     # Two inverters follow each latch node. The NAND gates load their inputs differently in each of their two
     # states, and on op and on that gave 1 mV of hysteresis.
     for side in ("p", "n"):
         upper = side.upper()
         for stage, before, after in (("B", "o" + side, "b" + side), ("C", "b" + side, "c" + side)):
-            add(_mos(f"M{stage}N{upper}", p.buffer_n, after, before, "vss", "vss"))
-            add(_mos(f"M{stage}P{upper}", p.buffer_p, after, before, "vdda", "vdda"))
+            add(mos(f"M{stage}N{upper}", p.buffer_n, after, before, "vss", "vss"))
+            add(mos(f"M{stage}P{upper}", p.buffer_p, after, before, "vdda", "vdda"))
 
     # SR latch: dout = NAND(cp, doutb) and doutb = NAND(cn, dout), holding while both inputs are high
     for side, out, other in (("p", "dout", "doutb"), ("n", "doutb", "dout")):
         upper = side.upper()
-        add(_mos("MGN" + upper, p.gate_n, out, "c" + side, "s" + side, "vss"))
-        add(_mos("MHN" + upper, p.gate_n, "s" + side, other, "vss", "vss"))
-        add(_mos("MGP" + upper, p.gate_p, out, "c" + side, "vdda", "vdda"))
-        add(_mos("MHP" + upper, p.gate_p, out, other, "vdda", "vdda"))
+        add(mos("MGN" + upper, p.gate_n, out, "c" + side, "s" + side, "vss"))
+        add(mos("MHN" + upper, p.gate_n, "s" + side, other, "vss", "vss"))
+        add(mos("MGP" + upper, p.gate_p, out, "c" + side, "vdda", "vdda"))
+        add(mos("MHP" + upper, p.gate_p, out, other, "vdda", "vdda"))
     return circuit

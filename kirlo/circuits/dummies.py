@@ -40,3 +40,14 @@ def single_dummies(mos):
     """The end dummies of a single device's rows, named after it."""
     return [replace(dummy, name=f"{mos.name}_{dummy.name}")
             for dummy in dummy_devices(mos.device, mos.pins["b"], single_rows(mos))]
+
+
+def mos(name, params, d, g, s, b):
+    """A single device from its MosParams."""
+    return Mos(name, params.device, {"d": d, "g": g, "s": s, "b": b}, params.w, params.l, params.fingers)
+
+
+def add_single(circuit, device):
+    """A single device and the end dummies of its rows. Its rows are drawn on their own."""
+    circuit.devices.append(device)
+    circuit.devices.extend(single_dummies(device))

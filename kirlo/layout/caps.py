@@ -91,16 +91,20 @@ def _post(cv, x, y):
     cut(cv, "via4", x, y, R["via4.size"])
 
 
-def cap_array_layout(name, params, body="b", top="top"):
-    """Draw the array. Returns the canvas and the port names: top, then c0, c1, ... by group, then the ring."""
+def cap_array_layout(name, params, body="b", top="top", bus_grid=None):
+    """Draw the array. Returns the canvas and the port names: top, then c0, c1, ... by group, then the ring.
+
+    With bus_grid the group buses lie on multiples of it from the array's centre, and the top plate's exit ends
+    in a met3 bus on that grid too.
+    """
     grid = cap_grid(params.groups, params.dummies)
     rows, columns = len(grid), len(grid[0])
     groups = len(params.groups)
     g = Grid(params.unit, rows, columns, params.groups)
     cv = Canvas(name)
     nets = [f"c{k}" for k in range(groups)]
-    tab_x = 0.25 * params.unit
-    link_x = 0.75 * params.unit
+    tab_x = snap(0.25 * params.unit)
+    link_x = snap(0.75 * params.unit)
 
     # units and their tabs
     tracks = {}                          # (row, group): (x0, x1)
@@ -145,6 +149,10 @@ def cap_array_layout(name, params, body="b", top="top"):
 
     # group tracks and buses on the left, ground tracks to the plane at both ends
     bus_x = [snap(-BUS_OFFSET - k * BUS_PITCH) for k in range(groups)]
+    if bus_grid:
+        step = math.ceil(BUS_PITCH / bus_grid - 1e-9) * bus_grid
+        first = array.cx - math.ceil((array.cx + BUS_OFFSET) / bus_grid - 1e-9) * bus_grid
+        bus_x = [snap(first - k * step) for k in range(groups)]
     via2_reach = R["via2.size"] / 2 + R["met2.via2.enclose.end"]
     via_reach = R["via.size"] / 2 + R["met2.via.enclose.end"]
     ground_x = (-0.8, array.x1 + 0.8)
@@ -187,6 +195,14 @@ def cap_array_layout(name, params, body="b", top="top"):
     for hole in holes:
         plane -= kdb.Region(kdb.Box(dbu(hole.x0), dbu(hole.y0), dbu(hole.x1), dbu(hole.y1)))
     cv.cell.shapes(cv.layer("met1")).insert(plane)
+
+    # the exit's end on a met3 bus on the grid, for a cell that routes to it
+    if bus_grid:
+        column = snap(array.cx + round((x_exit - array.cx) / bus_grid) * bus_grid)
+        cv.rect("met4", min(x_exit - 0.25, column - 0.25), y_exit - 0.5, max(x_exit + 0.25, column + 0.25), y_exit)
+        cut(cv, "via3", column, y_exit - 0.25, R["via3.size"])
+        bus = cv.rect("met3", column - BUS_WIDTH / 2, y_exit - 0.6, column + BUS_WIDTH / 2, y_exit + 1.2)
+        cv.label("met3", top, bus.cx, bus.cy)
 
     # guard ring, joined to the plane by met1 bridges on every side
     inner = cv.bbox().grow(RING_CLEARANCE)
@@ -231,7 +247,7 @@ def split_array_layout(name, params, tops=("ta", "tb"), bottoms=("ba", "bb"), bo
             grid[r][d + c] = "AB".index(letter)
     g = Grid(params.unit, rows, columns, params.groups)
     cv = Canvas(name)
-    tab_x = 0.25 * params.unit
+    tab_x = snap(0.25 * params.unit)
     array = Box(0, 0, (columns - 1) * g.pitch_x + params.unit, rows * g.pitch_y)
     half = LINK / 2
 

@@ -28,9 +28,10 @@ Every cell is built from two-finger units that share their drain (chopper switch
 | `chopper_nvt` | native chopper | nfet_03v3_nvt | 4 / 0.5 each switch | 4 each | common centroid, two rows | p tap | 17.49 x 12.67 |
 | `chopper_p` | PMOS load chopper (design review R12) | pfet_01v8_lvt | 4 / 0.35 each switch | 4 each | common centroid, two rows | n tap | 16.10 x 12.78 |
 | `cap_array` | five binary bits, 1 to 16 units | cap_mim_m3_1 | 6.92 x 6.92 capm, 99.97 fF a unit | 31 units, 32 dummies | point-symmetric 5 x 7 grid in a ring of dummies | p tap | 88.21 x 89.00 |
+| `trim_array` | 8-bit baseline trim: five binary bits, three C-2C bits, their drivers and inner-node resets | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8_lvt | 6.91 x 6.91 capm unit (100.04 fF), C-2C 9.84 and 6.64 | 31 units, 32 dummies, 7 C-2C capacitors | binary grid as `cap_array`, C-2C in one row without a plane | p tap | 152.53 x 125.33 |
 | `guard_ring_p`, `guard_ring_n`, `guard_ring_double` | the ring primitive alone | | | | | p, n, p inside n | 4.93, 5.04, 7.14 square |
 
-Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner). The `ota` cell is catalogued too, with the parameters that the sizing gives the default sensor; it is described under OTA layout. The `comparator` cell is catalogued with the parameters of `kirlo.design.comparator` and is described under Comparator. The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
+Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner), and that of `trim_array` on 2026-12-20. The `ota` cell is catalogued too, with the parameters that the sizing gives the default sensor; it is described under OTA layout. The `comparator` cell is catalogued with the parameters of `kirlo.design.comparator` and is described under Comparator, and `trim_array` with those of `kirlo.design.trim` under Trim array. The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
 
 | cell | ports |
 |---|---|
@@ -40,6 +41,7 @@ Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-
 | choppers | `ip`, `in` inputs, `op`, `on` outputs, `ck` (straight), `ckb` (crossed), `b` |
 | `comparator` | `inp`, `inn` inputs, `latch` clock, `dout` (high when `inp` is above `inn`), `doutb`, `vdda`, `vss` (outer ring, met1) |
 | `cap_array` | `top` common top plate (met4), `c0` to `c4` bottom plates by group (met3), `b` ring, plane, shield and dummies |
+| `trim_array` | `sense` common plate, `exc` excitation phase, `p1` inner-node reset, `vcmo` reset level, `trim0` to `trim7` code (`trim7` the MSB), `vddd`, `vss` (outer ring, met1) |
 | ring cells | `b` inner ring, `guard` outer ring of the double ring |
 
 ## Capacitor array
