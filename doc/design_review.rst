@@ -5,7 +5,7 @@ Two reviews of the plan have been written so far, and this table is how we keep 
 Each row gives the case that would fail, how much it matters, what changed in kirlo architecture because of it, and the bench or test that will show the fault if it ever comes back.
 Rows R1 to R10 come from "Design review of the plan", rows R11 to R13 from a second review of the plan filed as issue 7, and rows R14 to R21 from the later reviews and probes in "Design review of the plan", section Later reviews.
 
-Steps 1 to 4 of the order of work in kirlo architecture are built (devices, rings, pairs, mirrors, chopper quads, the unit-capacitor array and the design study), and the OTA's circuit of step 5 with its ICMFB (step 5b) holds its rows on the schematic, so the remaining covering benches belong to later parts.
+Steps 1 to 8 of the order of work in kirlo architecture are built: devices, rings, pairs, mirrors, chopper quads, the unit-capacitor array, the design study, the OTA with its ICMFB, the comparator and the trim array, each with its benches run by signoff on its extraction. The remaining covering benches belong to the front end and the conversion (steps 9 and 10).
 Each such row names the part and its step, and says where it is not written yet.
 
 Findings
@@ -39,12 +39,12 @@ Findings
      - With the C-2C inner nodes reset to vcmi, a falling step of the three C-2C bits pulls the middle node to -0.41 V. The reset switch that should be off then conducts and loses up to 16 fC (1.06 LSB) in 450 ns at ff and 125 C, on down-steps only.
      - high
      - The inner nodes are reset to vcmo. The 0.71 V step then stays at least 0.11 V inside both rails in either direction.
-     - trimsweep as one transient with 1.2 V steps of both polarities at ff_hot and ss_cold, where codes 6, 7, 8 and 255 must agree between polarities within 0.1 LSB (trim_array, step 8, not written yet).
+     - trimsweep (``signoff sim signoff/cdc_frontend.toml trimsweep`` on the extracted trim_array at the seven corners, run 2026-12-20): one 261 us transient with 1.2 V steps of both directions, even codes stepping up and odd codes down, and codes 6, 7, 8 and 255 repeated with the other step. They agree within 0.017 LSB at ff_hot and 0.002 LSB at ss_cold, under the own row ``trim_polarity`` of 0.1 LSB at every corner. The middle node runs from -0.10 to 1.32 V.
    * - R5
      - A ground plane under the array adds about 12 fF of met3-to-met2 capacitance to each inner C-2C node. Every step from code 8k - 1 to 8k then carries 0.49 to 0.70 LSB of DNL at the capacitance corners.
      - high
      - No plane under the C-2C units or their inner routes. The bridge's bottom plate is on ``sense`` and the series capacitors' bottom plates face the LSB end. The sizing code allows at most 8 fF per inner node and sizes the termination from extraction.
-     - The cap_array generator takes a plane flag per group and cuts the met1 plane under a group without one, with its units and tracks (step 3, ``tests/test_layout.py::test_cap_array_plane_follows_groups``). trimsweep dnl_lsb on the extracted trim_array at ff_cold, ff_hot and ss_hot (step 8, not written yet). Ladder weights from the sizing code (step 4, 0.27 LSB of DNL at 8 fF on each inner node; ``tests/test_modulator.py::test_ladder_parasitic_dnl`` gives 0.39 LSB at 12 fF, short of the review's 0.49) against an ngspice run of the extracted ladder (step 8, not written yet).
+     - The cap_array generator takes a plane flag per group and cuts the met1 plane under a group without one, with its units and tracks (step 3, ``tests/test_layout.py::test_cap_array_plane_follows_groups``). In trim_array the C-2C row has no plane and no shield (``tests/test_trim.py`` checks that no li1, met1 or met2 lies under its capm and no met5 over it), and ``make trimcaps`` holds each inner node under 8 fF on the extraction (7.37, 7.58 and 5.15 fF) and ``n0`` within 1 fF of the 7.5 fF the termination was sized for. trimsweep dnl_lsb on the extraction (``signoff sim``, 2026-12-20): 0.067 LSB at ff_cold, 0.065 at ff_hot, 0.055 at ss_hot, at most 0.067 at the seven corners. The sweep's C-2C weights against the nodal solve of the extracted capacitors in ``kirlo.design.trim`` (own row ``trim_ladder``, 0.15 percent at tt): 0.077 percent.
    * - R6
      - The plan first took gm/Id = 20 for the input pair. The kit gives 12.5 to 16.9 for pfet_01v8_lvt at L = 1 um, and at ss, 125 C with the cap-high Cc of 2.24 pF the crossing falls to 3.94 MHz, under the specification's limit of 4 MHz.
      - high
@@ -54,7 +54,7 @@ Findings
      - CI time did not close on two cores. The first count was about 211 ngspice starts at 6 s of model loading (21 CPU-minutes) and a 256-code alterparam sweep at 0.49 s a code, 113 CPU-minutes in all. signoff's decks include the model files directly and start in 0.3 s, which brings loading down to about one CPU-minute, but the per-code sweep cost is real.
      - high
      - Every sweep walks its points inside one transient. The 40-sample trim DNL stretch row was dropped, because mismatch adds about 0.09 LSB of DNL at 3 sigma by calculation. Each bench's time on two cores is recorded.
-     - ``taskset -c 0,1 signoff run``, with one line per bench in the CI time budget note and a total under 40 minutes. Lines are added as benches arrive (the first OTA benches in step 5), and the total can only be checked once every bench exists (step 9, not reached yet).
+     - ``taskset -c 0,1 signoff run``, with one line per bench in the CI time budget note and a total under 40 minutes. Lines are added as benches arrive (the first OTA benches in step 5), and the total can only be checked once every bench exists (step 9, not reached yet). The trim sweep walks all 256 codes, with both step directions and four repeated codes, in one 261 us transient at each corner.
    * - R8
      - An output chopper of native nfet_03v3_nvt at 0.51 V with its gate at 0 V leaks 0.14 uS per um at ff and 125 C, which takes 4.3 dB off the first stage.
      - medium
@@ -119,7 +119,7 @@ Findings
      - The middle C-2C node steps 0.71 V from vcmo, to 1.31 V or -0.11 V, which is 0.11 V beyond a rail. A transmission-gate reset conducts there through its PMOS half, about 1 uA at ff and 125 C, and loses 12.6 fC a cycle at code 255 (18 LSB) on rising steps only. At tt the loss is 9.6 LSB at 125 C against 1.8 LSB at 27 C, so a calibration at room temperature drifts by 8 LSB.
      - medium
      - Each inner-node reset is a lone nfet_01v8_lvt with its gate at 0 V in p2. In the reviewer's run it delivered 104.3 to 104.7 fC in both polarities at ff and 125 C and at ss and -40 C.
-     - trimsweep with both polarities at ff_hot and ss_cold, codes 6, 7, 8 and 255 within 0.1 LSB (trim_array, step 8, not written yet).
+     - trimsweep with both step directions (``signoff sim``, 2026-12-20, extraction): codes 6, 7, 8 and 255 within 0.017 LSB at ff_hot and 0.002 LSB at ss_cold (row ``trim_polarity``). The lone switch does not pull a node down to vcmo within p1 except at the hot corners, because its gate has 0.6 V over its source on vcmo less the body effect: 131 mV is left at tt and 638 mV at ss_cold. No charge is lost, because the node floats in p2, and it is listed as ``miss:trim:reset_from_above`` (``tests/test_trimsweep.py::test_reset_settles_at_ss_cold``, expected to fail).
    * - R21
      - conv32's charge tolerance of 22.5 fC after 32 cycles is 0.7 fC a cycle, the whole 1 LSB budget of the conversion row. A model error of 0.69 fC a cycle passes conv32, behave then passes with 1 LSB of model error, and the circuit reaches about 2 LSB. The OTA's settling residue at ss_hot moves the 32-cycle charge by about 6 fC without being an error, because the model lacks it, and R19's tt case passes every bench, because conv32 has no offset and the model no swing limit.
      - medium

@@ -481,6 +481,14 @@ class TrimArrayParams:
         for name, device in (("gate_n", "nfet_01v8_lvt"), ("gate_p", "pfet_01v8_lvt"),
                              ("driver_n", "nfet_01v8_lvt"), ("driver_p", "pfet_01v8_lvt")):
             _kind(name, getattr(self, name), device)
+        # each polarity's gate and driver share a row: one finger each, two for the PMOS driver
+        for gate, driver, fingers in ((self.gate_n, "driver_n", 1), (self.gate_p, "driver_p", 2)):
+            value = getattr(self, driver)
+            _require(gate.fingers == 1, "gate fingers", gate.fingers, "1")
+            _require(value.fingers == fingers, f"{driver} fingers", value.fingers, f"{fingers}")
+            _require(abs(value.l - gate.l) < 1e-9 and abs(value.finger_w - gate.finger_w) < 1e-9, driver,
+                     f"{value.finger_w:g}/{value.l:g} a finger", f"the gate's {gate.finger_w:g}/{gate.l:g}, "
+                     "because they share a row")
 
     @property
     def bits(self):

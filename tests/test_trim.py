@@ -195,3 +195,15 @@ def test_every_port_is_labelled(layout):
     for name in ("li1.label", "met1.label", "met3.label", "met4.label"):
         labelled |= {shape.text.string for shape in layout.cell.shapes(layout.layer(name)).each()}
     assert set(PORTS) <= labelled
+
+
+@pytest.mark.parametrize("change, text", [
+    ({"driver_p": MosParams("pfet_01v8_lvt", 2.0, 0.5, 1)}, "driver_p fingers"),
+    ({"driver_n": MosParams("nfet_01v8_lvt", 2.0, 0.35, 2)}, "driver_n fingers"),
+    ({"driver_n": MosParams("nfet_01v8_lvt", 1.2, 0.35, 1)}, "share a row"),
+    ({"driver_p": MosParams("pfet_01v8_lvt", 2.0, 0.35, 2)}, "share a row"),
+    ({"gate_n": MosParams("nfet_01v8_lvt", 2.0, 0.35, 2)}, "gate fingers"),
+])
+def test_gates_and_drivers_share_their_rows(params, change, text):
+    with pytest.raises(ParamError, match=text):
+        replace(params, **change)

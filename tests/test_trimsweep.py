@@ -317,3 +317,25 @@ def test_command_exits_non_zero(good_run):
                             env={"PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(good_run), "SIGNOFF_VDD": "1.2"})
     assert result.returncode != 0
     assert "trimsweep_dnl: " in result.stderr and not result.stdout
+
+
+# the reset on the schematic, over the first twelve cycles of the walk
+
+def first_cycles(body):
+    return (body.replace("261u", "13u").replace("let count = 260", "let count = 12")
+            .replace("from=1u to=13u", "from=1u to=12.9u"))
+
+
+def reset_left(corner, folder):
+    return benches.run("trimsweep", corner, folder, ["reset_left_mv"], edit=first_cycles,
+                       cells=("trim_array",))["reset_left_mv"]
+
+
+def test_reset_settles_at_ff_hot(tmp_path):
+    assert reset_left("ff_hot", tmp_path) < 10
+
+
+@pytest.mark.xfail(strict=True, reason="miss:trim:reset_from_above: the lone reset has 0.6 V of gate drive less "
+                                       "its body effect above vcmo")
+def test_reset_settles_at_ss_cold(tmp_path):
+    assert reset_left("ss_cold", tmp_path) < 10

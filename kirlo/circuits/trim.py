@@ -1,9 +1,12 @@
 """Baseline-trim array: five binary bits of unit capacitors and three C-2C bits behind a bridge, all on sense, with
 the gates that drive each selected bit's bottom plates with the excitation's complement."""
 
+from dataclasses import replace
+
 from kirlo.circuits.caps import cap_array
-from kirlo.circuits.dummies import add_single, mos
-from kirlo.netlist import Circuit, Mim
+from kirlo.circuits.dummies import add_single, dummy_devices, mos
+from kirlo.netlist import Circuit, Mim, Mos
+from kirlo.patterns import fingers_by_device
 
 PORTS = ["sense", "exc", "p1", "vcmo"] + [f"trim{k}" for k in range(8)] + ["vddd", "vss"]
 
@@ -42,15 +45,49 @@ def trim_array(name, params):
     for bit in range(p.ladder_bits):
         add_single(circuit, mos(f"MR{bit}", p.reset, f"n{bit}", "p1", "vcmo", "vss"))
 
-    # bottom plate of bit k = trim k and not exc
-    add_single(circuit, mos("MEN", p.driver_n, "excb", "exc", "vss", "vss"))
-    add_single(circuit, mos("MEP", p.driver_p, "excb", "exc", "vddd", "vddd"))
-    for bit in range(p.bits):
-        gate, bottom, middle = f"g{bit}", f"b{bit}", f"s{bit}"
-        add_single(circuit, mos(f"MNA{bit}", p.gate_n, gate, f"trim{bit}", middle, "vss"))
-        add_single(circuit, mos(f"MNB{bit}", p.gate_n, middle, "excb", "vss", "vss"))
-        add_single(circuit, mos(f"MPA{bit}", p.gate_p, gate, f"trim{bit}", "vddd", "vddd"))
-        add_single(circuit, mos(f"MPB{bit}", p.gate_p, gate, "excb", "vddd", "vddd"))
-        add_single(circuit, mos(f"MDN{bit}", p.driver_n, bottom, gate, "vss", "vss"))
-        add_single(circuit, mos(f"MDP{bit}", p.driver_p, bottom, gate, "vddd", "vddd"))
+    # bottom plate of bit k = trim k and not exc, a NAND gate and an inverter sharing each row's diffusion
+    for key, row in gate_rows(p).items():
+        add_row(circuit, key, row, p)
     return circuit
+
+
+def gate_rows(params):
+    """(gates, columns, l, finger width) of every gate row by name: the excitation's inverter ("EN", "EP") and bit
+    k's NMOS ("Nk") and PMOS ("Pk"), each row ended by a dummy finger on both sides.
+
+    NMOS: the inverter's device from bK to vss, then the NAND's two in series from vss through sK to gK. PMOS: the
+    inverter's two fingers from vddd to bK and back, then the NAND's two from vddd to gK and back.
+    """
+    p = params
+    n, pp = p.driver_n, p.driver_p
+    rows = {"EN": (["vss", "exc", "vss"], ["vss", "vss", "excb", "excb"], n.l, n.finger_w),
+            "EP": (["vddd", "exc", "vddd"], ["vddd", "vddd", "excb", "excb"], pp.l, pp.finger_w)}
+    for bit in range(p.bits):
+        g, b, s, t = f"g{bit}", f"b{bit}", f"s{bit}", f"trim{bit}"
+        rows[f"N{bit}"] = (["vss", g, "excb", t, "vss"], [b, b, "vss", s, g, g], n.l, n.finger_w)
+        rows[f"P{bit}"] = (["vddd", g, g, t, "excb", "vddd"], ["vddd", "vddd", b, "vddd", g, "vddd", "vddd"],
+                           pp.l, pp.finger_w)
+    return rows
+
+
+# device names by row kind and gate net kind
+ROLES = {"N": {"g": "MDN", "excb": "MNB", "trim": "MNA", "exc": "MEN"},
+         "P": {"g": "MDP", "excb": "MPB", "trim": "MPA", "exc": "MEP"}}
+
+
+def add_row(circuit, key, row, params):
+    """The devices of one gate row and its dummies, drain first in alphabetical order of the two nets."""
+    gates, columns, l, wf = row
+    kind = "N" if key[0] == "N" or key == "EN" else "P"
+    device = "nfet_01v8_lvt" if kind == "N" else "pfet_01v8_lvt"
+    body = "vss" if kind == "N" else "vddd"
+    suffix = key[1:] if key[0] in "NP" else ""
+    for (gate, one, other), count in fingers_by_device(gates, columns).items():
+        if gate == body:
+            continue
+        role = ROLES[kind]["trim" if gate.startswith("trim") else "excb" if gate == "excb" else
+                           "exc" if gate == "exc" else "g"]
+        pins = {"d": one, "g": gate, "s": other, "b": body}
+        circuit.devices.append(Mos(role + suffix, device, pins, round(wf * count, 6), l, count))
+    for dummy in dummy_devices(device, body, [row]):
+        circuit.devices.append(replace(dummy, name=f"M{key}_{dummy.name}"))

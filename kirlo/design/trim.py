@@ -16,12 +16,13 @@ MIM_SHRINK = -0.025
 # reset switch's drain. The termination gives it back, so that n0 sees two units.
 TERMINATION_PARASITIC = 7.5e-15
 
-# (W, L, fingers) of the switches and gates
+# (W, L, fingers) of the switches and gates. A bit's NAND gate and inverter share one row of each polarity, so
+# their fingers are alike, and the PMOS inverter takes two to drive the 1.6 pF of the largest bit.
 RESET = (0.42, 0.35, 1)
-GATE_N = (0.42, 0.35, 1)
-GATE_P = (0.42, 0.5, 1)
+GATE_N = (1.0, 0.35, 1)
+GATE_P = (1.0, 0.5, 1)
 DRIVER_N = (1.0, 0.35, 1)
-DRIVER_P = (2.0, 0.5, 1)
+DRIVER_P = (2.0, 0.5, 2)
 
 
 def mim_farads(side):

@@ -28,6 +28,7 @@ RING_LINE = 0.17        # a ring's centre line above its tap's outer edge
 
 BESIDE_COST, ACROSS_COST = 4.0, 0.5     # um of wire, for another net on the track beside a pair's wire or across it
 OVER_COST = 2.0                         # um of wire, for another net at each grid point over a mirrored array
+QUIET_COST = 20.0                       # um of wire, for another net on the track beside a quiet net
 
 
 # blocks
@@ -94,19 +95,26 @@ def primitive(name, generator, params, nets):
 def singles(name, devices, side):
     """Single devices in rows of their own inside one ring, with every bus on one side."""
     first = devices[0]
-    polarity = "n" if first.device.startswith("nfet") else "p"
     body = first.pins["b"]
     rows = []
     for device in devices:
         if device.device != first.device or device.pins["b"] != body:
             raise ValueError(f"{name}: {device.name} is not a {first.device} on {body}")
-        for gates, columns, l, wf in single_rows(device):
-            rows.append(RowSpec(gates, columns, l, wf))
-    nets = sorted({net for row in rows for net in row.columns + row.gates} - {body})
-    spec = ArraySpec(name=name, device=first.device, rows=rows, body=body,
+        rows += single_rows(device)
+    return rows_block(name, first.device, rows, body, side)
+
+
+def rows_block(name, device, rows, body, side, internal=()):
+    """Rows (gates, columns, l, finger width) of one device type inside one ring, with every bus on one side.
+    The internal nets get buses but no labels, so they are no pins of the block."""
+    polarity = "n" if device.startswith("nfet") else "p"
+    specs = [RowSpec(gates, columns, l, wf) for gates, columns, l, wf in rows]
+    nets = sorted({net for row in specs for net in row.columns + row.gates} - {body})
+    ports = [net for net in nets if net not in internal]
+    spec = ArraySpec(name=name, device=device, rows=specs, body=body,
                      ring=P_RING if polarity == "n" else N_RING, polarity=polarity,
-                     buses={net: [side] for net in nets}, ports=nets, shared=body, bus_grid=PITCH)
-    return block(name, draw_array(spec), {net: net for net in nets + [body]})
+                     buses={net: [side] for net in nets}, ports=ports, shared=body, bus_grid=PITCH)
+    return block(name, draw_array(spec), {net: net for net in ports + [body]})
 
 
 def devices_of(circuit, names):
@@ -300,12 +308,15 @@ def lengthen_buses(cv, at, y0):
     return buses
 
 
-def assemble(name, at, pairs, mirrored, pad_places, ports):
+def assemble(name, at, pairs, mirrored, pad_places, ports, symmetric=True, quiet=()):
     """Draw the placed blocks as subcells, route them and ring the whole. Returns the canvas.
 
     at holds every Placed block by its short name, pairs the nets routed on the left and mirrored, the required ones
     first, and mirrored the keys of the arrays whose mirror images sit under KEY_n. pad_places(at, y0, edge) gives the
-    centre of each port's pad from the bottom routing row and the outermost routing column.
+    centre of each port's pad from the bottom routing row and the outermost routing column. Without symmetric the
+    routing grid and the outer ring end a margin outside the blocks on each side, and pad_places gets the leftmost
+    and the rightmost column as a pair. The quiet nets are routed after the pairs, and every later route pays
+    QUIET_COST to run on a track beside them.
     """
     cv = Canvas(name)
 
@@ -322,8 +333,11 @@ def assemble(name, at, pairs, mirrored, pad_places, ports):
     for place in places[1:]:
         extent = extent.union(place.box)
     steps = int(snap(max(-extent.x0, extent.x1) + EDGE) / PITCH)
+    left, right = -steps, steps
+    if not symmetric:
+        left, right = -int(snap(-extent.x0 + EDGE) / PITCH), int(snap(extent.x1 + EDGE) / PITCH)
     y0, y1 = on_row(extent.y0 - EDGE - PITCH), on_row(extent.y1 + EDGE)
-    router = Router(Grid([round(k * PITCH, 3) for k in range(-steps, steps + 1)], y0, y1, PITCH))
+    router = Router(Grid([round(k * PITCH, 3) for k in range(left, right + 1)], y0, y1, PITCH))
 
     # obstacles: the blocks' met3 and met4, and the space of unrelated met3 from capm
     buses = lengthen_buses(cv, at, y0)
@@ -354,7 +368,7 @@ def assemble(name, at, pairs, mirrored, pad_places, ports):
         router.pin(net, "met3", [pad])
         pins.setdefault(net, []).append(("met3", pad))
     # a port's pad is reached along its row on met4, so that it never stands alone under the least met4 area
-    pads = pad_places(at, y0, steps * PITCH)
+    pads = pad_places(at, y0, steps * PITCH if symmetric else (round(left * PITCH, 3), round(right * PITCH, 3)))
     for port, (x, y) in pads.items():
         pad = cv.rect("met4", x - WIDTH / 2, y - WIDTH / 2, x + WIDTH / 2, y + WIDTH / 2)
         router.obstacle("met3", pad, 0.0)
@@ -375,6 +389,10 @@ def assemble(name, at, pairs, mirrored, pad_places, ports):
     for key in mirrored:
         for place in (at[key], at[key + "_n"]):
             router.surcharge(place.box, OVER_COST)
+    for net in quiet:
+        router.route(net)
+        router.keep_clear(net, QUIET_COST, ACROSS_COST)
+        done.add(net)
     # then the nets that are their own mirror image, through the axis, and the rest
     for net, boxes in pins.items():
         if net not in done and mirror_key(boxes, True) == mirror_key(boxes, False):
@@ -385,7 +403,7 @@ def assemble(name, at, pairs, mirrored, pad_places, ports):
     router.draw(cv)
 
     # outer ring
-    inner = Box(-steps * PITCH - OUTER, y0 - OUTER, steps * PITCH + OUTER, y1 + OUTER)
+    inner = Box(left * PITCH - OUTER, y0 - OUTER, right * PITCH + OUTER, y1 + OUTER)
     outer = tap_ring(cv, inner, "p", P_RING.width, P_RING.pitch, well="fill")
 
     # labels: ports on their pads, every net by its schematic name on its buses and rings

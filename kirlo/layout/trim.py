@@ -3,8 +3,8 @@ nothing under it, and the inner-node resets and bit drivers in arrays of single 
 
 import math
 
-from kirlo.circuits.trim import PORTS, ladder, trim_array
-from kirlo.layout.block import PITCH, Floor, Placed, assemble, block, devices_of, on_row, singles
+from kirlo.circuits.trim import PORTS, gate_rows, ladder, trim_array
+from kirlo.layout.block import PITCH, Floor, Placed, assemble, block, devices_of, on_row, rows_block, singles
 from kirlo.layout.caps import GAP_X, RIM, RING_CLEARANCE, TAB, _unit, cap_array_layout
 from kirlo.layout.draw import Box, Canvas
 from kirlo.layout.mos import cut
@@ -88,22 +88,21 @@ def ladder_layout(name, params):
     return cv
 
 
-# single devices by block: the resets, and the gates of the binary bits on the left, where the array's buses are,
-# and of the C-2C bits with the excitation's inverter on the right
+# the gate rows by block, all in one column left of the binary array, where its buses are: the binary bits', and
+# the C-2C bits' with the excitation's inverter
 RESETS = ("MR0", "MR1", "MR2")
-GATES = {"left_n": ("N", range(3, 8), -1), "left_p": ("P", range(3, 8), -1),
-         "right_n": ("N", range(0, 3), 1), "right_p": ("P", range(0, 3), 1)}
+GATES = {"binary_n": ("nfet_01v8_lvt", "vss", ["N3", "N4", "N5", "N6", "N7"]),
+         "binary_p": ("pfet_01v8_lvt", "vddd", ["P3", "P4", "P5", "P6", "P7"]),
+         "ladder_n": ("nfet_01v8_lvt", "vss", ["EN", "N0", "N1", "N2"]),
+         "ladder_p": ("pfet_01v8_lvt", "vddd", ["EP", "P0", "P1", "P2"])}
 LADDER_GAP = 4.0        # binary array to the ladder's row, room for the C-2C bits' wiring
 RESET_GAP = 1.0
+CHANNEL = 8            # routing columns between the gate column and the binary array
+GATE_GAP = 3            # routing rows between two gate arrays
 SIDE_CLEAR = 2.0
-LEFT_PORTS = tuple(f"trim{k}" for k in range(3, 8))
-RIGHT_PORTS = ("exc", "trim0", "trim1", "trim2", "vddd")
+BINARY_PORTS = tuple(f"trim{k}" for k in range(3, 8))
+LADDER_PORTS = ("exc", "trim0", "trim1", "trim2", "vddd")
 TOP_PORTS = ("p1", "vcmo")
-
-
-def _gates(letter, bits):
-    names = [f"M{kind}{bit}" for bit in bits for kind in (letter + "A", letter + "B", "D" + letter)]
-    return (["ME" + letter] if 0 in bits else []) + names
 
 
 def blocks(prefix, circuit, params):
@@ -118,9 +117,10 @@ def blocks(prefix, circuit, params):
     found["ladder"] = block(f"{prefix}_ladder", ladder_layout(f"{prefix}_ladder", params), nets)
     for k, name in enumerate(RESETS):
         found[f"reset{k}"] = singles(f"{prefix}_reset{k}", devices_of(circuit, [name]), "left")
-    for key, (letter, bits, side) in GATES.items():
-        found[key] = singles(f"{prefix}_{key}", devices_of(circuit, _gates(letter, bits)),
-                             "right" if side < 0 else "left")
+    rows = gate_rows(params)
+    internal = [f"s{bit}" for bit in range(params.bits)]
+    for key, (device, body, names) in GATES.items():
+        found[key] = rows_block(f"{prefix}_{key}", device, [rows[name] for name in names], body, "right", internal)
     return found
 
 
@@ -128,7 +128,7 @@ def floorplan(found):
     binary, row = found["binary"], found["ladder"]
     widest = max(found[key].width for key in GATES)
     reach = max(binary.axis, binary.width - binary.axis, row.width / 2)
-    floor = Floor(reach + widest + 4 * PITCH)
+    floor = Floor(reach + widest + (CHANNEL + 4) * PITCH)
     at = {"binary": floor.centre(binary, 0.0)}
     at["ladder"] = floor.centre(row, at["binary"].box.y1 + LADDER_GAP)
     # each reset straight over its inner node's bus, so that no other net runs beside the node
@@ -139,29 +139,29 @@ def floorplan(found):
         place = Placed(reset, round(target.cx - local.cx, 3), round(at["ladder"].box.y1 + RESET_GAP, 3))
         floor.placed.append(place)
         at[f"reset{k}"] = place
-    for side in (-1, 1):
-        y = 0.0
-        for key, (_, _, where) in GATES.items():
-            if where == side:
-                at[key] = floor.side(found[key], side, y)
-                y = at[key].box.y1
+    # the gate column stands a routing channel away from the binary array's buses, with room between its arrays
+    y = 0.0
+    for key in GATES:
+        place = floor.side(found[key], -1, y)
+        place.x = round(place.x - CHANNEL * PITCH, 3)
+        at[key] = place
+        y = place.box.y1 + GATE_GAP * PITCH
     return at
 
 
-def pads(at, y0, edge):
-    """Each port's pad centre: the trim bits and the excitation at the side edges beside their gates, sense at the
-    left edge level with the gap under the ladder, p1 and vcmo at the right edge over the resets."""
+def pads(at, y0, edges):
+    """Each port's pad centre: the trim bits, the excitation and vddd along the bottom edge under the routing channel
+    and the gate column, sense at the right edge level with the gap under the ladder, away from the gates, and p1
+    and vcmo at the right edge level with the resets."""
     found = {}
-    for side, ports, key in ((-1, LEFT_PORTS, "left_n"), (1, RIGHT_PORTS, "right_n")):
-        y = on_row(at[key].box.y0 + 2.0)
-        for port in ports:
-            found[port] = (side * edge, round(y, 3))
-            y += 4 * PITCH
+    column = at["binary"].box.x0
+    for k, port in enumerate(BINARY_PORTS + LADDER_PORTS):
+        found[port] = (round(math.floor(column / PITCH) * PITCH - (k + 1) * 2 * PITCH, 3), y0)
     # p1 and vcmo come in from the right over the resets, clear of the inner nodes' wires under them
     level = on_row(at["reset0"].box.y0)
     for k, port in enumerate(TOP_PORTS):
-        found[port] = (edge, round(level + 2 * k * PITCH, 3))
-    found["sense"] = (-edge, on_row(at["ladder"].box.y0 - LADDER_GAP / 2))
+        found[port] = (edges[1], round(level + 2 * k * PITCH, 3))
+    found["sense"] = (edges[1], on_row(at["ladder"].box.y0 - LADDER_GAP / 2))
     return found
 
 
@@ -170,7 +170,9 @@ def trim_array_layout(name, params):
     circuit = trim_array(name, params)
     found = blocks(name, circuit, params)
     at = floorplan(found)
-    cv = assemble(name, at, (), [], pads, PORTS)
+    # any drive beside sense or an inner node would add to its bit's weight
+    quiet = ["sense"] + [f"n{bit}" for bit in range(params.ladder_bits)]
+    cv = assemble(name, at, (), [], pads, PORTS, symmetric=False, quiet=quiet)
     return cv, list(PORTS)
 
 

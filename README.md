@@ -215,6 +215,46 @@ The extracted wiring capacitance of the mirrored pairs, from `signoff extract si
 
 `make centroid` judges the comparator's three pairs in `build/gds/comparator.gds` with the nets that the top cell's labels give them, and `make ringcheck` finds the outer ring closed, with every gate inside a ring that taps its body.
 
+## Trim array
+
+The `trim_array` cell cancels the sensor's nominal capacitance on `sense`. Its five binary bits are 1, 2, 4, 8 and 16 units of Cu (100 fF for the default sensor) under one common top plate on `sense`. Its three C-2C bits hang off the binary array through a bridge of 2 Cu, with a shunt of Cu for each bit, series capacitors of 2 Cu and a termination, so the LSB is Cu / 8 and the range 255 LSB. Bit k's bottom plates are driven from vddd with `trimk` and not `exc`, by a NAND gate and an inverter, so a selected bit steps against the excitation and an unselected one stays at vss. The C-2C inner nodes, `n0` at the termination to `n2` at the bridge, are reset to vcmo in p1, each through a lone nfet_01v8_lvt with its gate on `p1` (design review R4, R20). The middle node steps 0.71 V from vcmo, and in the sweep below it runs from -0.10 to 1.32 V, where the switch stays off with its gate at 0 V.
+
+`kirlo.design.trim` sizes the plates from the kit's nominal cap_mim_m3_1 model: the unit and the shunts 6.91 um square (100.04 fF), the series capacitors and the bridge 9.84 um (twice the unit within 0.1 percent), and the termination one unit less the 7.5 fF that the extraction puts on `n0` (6.64 um). `TrimArrayParams` refuses any split of the trim bits but 5 + 3, a reset that is not one nfet_01v8_lvt finger, binary groups other than 1 to 16, and gates whose NAND and inverter fingers differ, because each bit's NAND gate and inverter share one row of each polarity.
+
+The cell is drawn by `kirlo/layout/trim.py` with the block assembly of the OTA. The binary bits are the `cap_array` generator's array with its plane, dummies and shield, at the bottom. The C-2C capacitors sit in one row over it, from the bridge on the left to the termination, with no plane under them and no shield over them (design review R5). The bridge's bottom plate is on `sense`, each series capacitor's bottom plate is on its LSB end and is joined on met4 under the row to the next shunt's top plate, and each inner node leaves the row upwards on met4 to a reset switch of its own, drawn straight over it. The gate rows stand in one column left of the binary array, where its buses are, a routing channel away from it. `sense` and the inner nodes are routed before the other nets, which pay for a track beside them, because a drive next to one of them adds to its bit's weight. The cell is 127.73 x 125.33 um (16,008 um2), so with the OTA and the comparator it takes 56,053 of the block's 60,000 um2.
+
+`make trimcaps` extracts the cell with `signoff extract` and writes `doc/trim_caps.md`. Magic puts a wiring capacitor between the two plates of each MIM, about 0.1 fF per um2 of plate, which only scales that capacitor, so it is taken off in proportion to the plate's area, read from the binary array's single unit. What is left on each inner node must stay under the sizing's 8 fF, and `n0`'s must be within 1 fF of the 7.5 fF that the termination was sized for.
+
+| node | parasitic (fF) |
+|---|---|
+| `n0` | 7.37 |
+| `n1` | 7.58 |
+| `n2` | 5.15 |
+
+Most of `n1`'s is the bottom plate of the series capacitor from `n2`, and about 1 fF on every node is its reset switch's. A switch 1 um wide put `n0` and `n1` at 8.0 and 8.1 fF, so it is 0.42 um wide.
+
+### Trim sweep
+
+The `trimsweep` bench walks all 256 codes in one 261 us transient on the extracted cell, with `p1` and the excitation at 1 MHz. `sense` is held at vcmi by an ideal source whose charge in each p2 is integrated. The code changes with every cycle and `exc` steps up in odd cycles and down in even ones, so even codes see the excitation rise and odd codes see it fall, and at the end codes 7, 6, 255 and 8 are repeated with the other step. Each code's capacitance is its charge over 1.2 V. The post, `benches/trimsweep_dnl.py`, fits the LSB between codes 0 and 255 and prints the DNL, the INL, the LSB, the largest difference between the two steps at the repeated codes, and the three C-2C weights against a nodal solve of the capacitors of the netlist that was simulated. Because the two step directions alternate along the walk, any difference between them shows in the DNL too.
+
+From `signoff sim signoff/cdc_frontend.toml trimsweep` on the extraction at the seven corners, run on 2026-12-20:
+
+| figure | tt | worst | row |
+|---|---|---|---|
+| DNL (LSB) | 0.061 | 0.067 (ff_cold) | `trim_dnl`, at most 0.5 |
+| INL (LSB) | 0.071 | 0.078 (ff_hot) | |
+| LSB (fF) | 13.04 | 11.36 (ff_hot) to 14.85 (ss) | |
+| step directions at codes 6, 7, 8, 255 (LSB) | 0.004 | 0.017 (ff_hot), 0.002 at ss_cold | `trim_polarity`, at most 0.1 |
+| C-2C weights against the nodal solve (%) | 0.077 | | `trim_ladder`, at most 0.15, tt only |
+| C-2C weights, eighths of the binary unit | 1.04, 1.98, 3.96 | | |
+| middle node left above vcmo at the end of p1 (mV) | 131 | 638 (ss_cold) | listed miss |
+
+The C-2C weights depart from 1, 2 and 4 by up to 4 percent: the inner nodes' parasitics take the weights down and the wiring from each bit's drive to `sense` (1.0 fF from `b0`, 0.6 fF from `b1` and `b2`) adds to them. The nodal solve of the extracted capacitors, which counts both, agrees with the sweep within 0.08 percent at tt. A factor of 2 in any inner node's parasitic of 2 fF or more moves that agreement by 0.5 percent or more (`tests/test_trimsweep.py::test_inner_parasitic_in_the_netlist_only`), so the row `trim_ladder` would catch it. At the other corners the kit's model moves the area and perimeter parts of the plates by different shares, and the solve, which takes the nominal model, differs by up to 1.2 percent, so the row is held at tt only.
+
+The reset does not bring a node down to vcmo after a rising step except at the hot corners: with the node above vcmo the switch's source is on vcmo, and its gate has 0.6 V over it less the body effect. At the end of p1 the middle node is still 131 mV above vcmo at tt and 638 mV at ss_cold. The node floats in p2 whatever its start, so no charge is lost (the two steps agree within 0.017 LSB at every corner), and the switch conducts hard from below, so the node never goes under vcmo - 0.71 V. The plan's reset to vcmo is not met there, and it is listed as `miss:trim:reset_from_above` with `tests/test_trimsweep.py::test_reset_settles_at_ss_cold` (expected to fail) beside `test_reset_settles_at_ff_hot`, which runs the first twelve cycles of the walk on the schematic.
+
+The planted fault `tests/faults/trim_unit_double.patch` draws one unit of bit 7 over its own place and the dummy's beside it, 15.42 um wide where the schematic has 6.91, which is 2.24 units. LVS of `trim_array` must fail on its size. The unit adds about 10 LSB to every code from 128 up, and the extracted sweep at tt gave a DNL of 9.2 LSB at code 128 (`signoff sim` in a patched copy, 2026-12-20). A unit drawn at twice the area would add 8 LSB, which the fit of the LSB between codes 0 and 255 brings down to 7.7 to 7.8 LSB of DNL whichever unit it is, under the 8 LSB that the fault must move, so the fault's unit spans two places.
+
 ## Design study
 
 The block's sizing is code that can be rerun for another sensor. `sensors/default.toml` describes the default sensor (2.0 pF nominal, 0.5 pF span, 1 MHz, N = 1024, 1.5 pF on the sense pin), and `python -m kirlo.design.sizing --sensor FILE` derives Cref, the trim unit and C-2C section, Cint, the ICMFB capacitors, the OTA's load in p2 and its crossing target, and the OTA's devices, currents and Cc from it. It prints the current budget, the headroom of every saturated device at the seven corners, the crossing at the slowest corner, the output pole against the crossing, the integrator step, the settling in p2, the kT/C noise against the LSB, the output common-mode loop's crossing against its extra poles, the phase margin with Cc as sized and halved, the OTA's thermal noise, and the ICMFB's transconductance, gain, time constant and residue in p2. A sensor whose budgets do not close (60 uA for the OTA and comparator, say) is refused with the figures and a non-zero exit. `make sizing` writes the same note, and `doc/sizing.md` is the committed copy for the default sensor.

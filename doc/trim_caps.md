@@ -5,6 +5,6 @@ Each inner node's extracted wiring capacitance, less the part that Magic puts be
 
 | node | parasitic (fF) | within |
 |---|---|---|
-| n0 | 7.60 | yes |
-| n1 | 7.66 | yes |
-| n2 | 5.38 | yes |
+| n0 | 7.37 | yes |
+| n1 | 7.58 | yes |
+| n2 | 5.15 | yes |
