@@ -1,5 +1,5 @@
 """Layout of the baseline-trim array: the binary bits in the shielded unit array, the C-2C section in one row with
-nothing under it, and the inner-node resets and bit drivers in arrays of single devices, all routed on the grid."""
+nothing under it, a reset switch over each inner node and the bits' gates in one column, all routed on the grid."""
 
 import math
 

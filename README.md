@@ -46,7 +46,7 @@ Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-
 
 ## Capacitor array
 
-Each unit of `cap_array` is a cap_mim_m3_1 drawn by kirlo: a met3 bottom plate, the capm top plate and a via3 array up to a met4 square. The active units' met4 squares are joined into one mesh, the common top plate, under a grounded met5 shield, and a grounded met1 plane lies under every group whose `plane` flag is set (the C-2C section of the trim array will have none, design review R5). The units sit in a grid that is point-symmetric about its centre unit, so every group's centroid is the array's centre, and a ring of dummy units with both plates grounded surrounds them. Each bottom plate drops a met3 tab into the channel below its row, where a met2 track per group runs to that group's met3 bus. `make capreport` runs `signoff extract` on the array and writes each group's capacitance and the parasitics of the top net into `doc/cap_array.md`.
+Each unit of `cap_array` is a cap_mim_m3_1 drawn by kirlo: a met3 bottom plate, the capm top plate and a via3 array up to a met4 square. The active units' met4 squares are joined into one mesh, the common top plate, under a grounded met5 shield, and a grounded met1 plane lies under every group whose `plane` flag is set (the trim array's C-2C section, drawn apart from the array, has none, design review R5). The units sit in a grid that is point-symmetric about its centre unit, so every group's centroid is the array's centre, and a ring of dummy units with both plates grounded surrounds them. Each bottom plate drops a met3 tab into the channel below its row, where a met2 track per group runs to that group's met3 bus. `make capreport` runs `signoff extract` on the array and writes each group's capacitance and the parasitics of the top net into `doc/cap_array.md`.
 
 ## OTA
 
@@ -221,7 +221,7 @@ The `trim_array` cell cancels the sensor's nominal capacitance on `sense`. Its f
 
 `kirlo.design.trim` sizes the plates from the kit's nominal cap_mim_m3_1 model: the unit and the shunts 6.91 um square (100.04 fF), the series capacitors and the bridge 9.84 um (twice the unit within 0.1 percent), and the termination one unit less the 7.5 fF that the extraction puts on `n0` (6.64 um). `TrimArrayParams` refuses any split of the trim bits but 5 + 3, a reset that is not one nfet_01v8_lvt finger, binary groups other than 1 to 16, and gates whose NAND and inverter fingers differ, because each bit's NAND gate and inverter share one row of each polarity.
 
-The cell is drawn by `kirlo/layout/trim.py` with the block assembly of the OTA. The binary bits are the `cap_array` generator's array with its plane, dummies and shield, at the bottom. The C-2C capacitors sit in one row over it, from the bridge on the left to the termination, with no plane under them and no shield over them (design review R5). The bridge's bottom plate is on `sense`, each series capacitor's bottom plate is on its LSB end and is joined on met4 under the row to the next shunt's top plate, and each inner node leaves the row upwards on met4 to a reset switch of its own, drawn straight over it. The gate rows stand in one column left of the binary array, where its buses are, a routing channel away from it. `sense` and the inner nodes are routed before the other nets, which pay for a track beside them, because a drive next to one of them adds to its bit's weight. The cell is 127.73 x 125.33 um (16,008 um2), so with the OTA and the comparator it takes 56,053 of the block's 60,000 um2.
+The cell is drawn by `kirlo/layout/trim.py` with the block assembly of the OTA. The binary bits are the `cap_array` generator's array with its plane, dummies and shield, at the bottom. The C-2C capacitors sit in one row over it, from the bridge on the left to the termination, with no plane under them and no shield over them (design review R5). The bridge's bottom plate is on `sense`, each series capacitor's bottom plate is on its LSB end and is joined on met4 under the row to the next shunt's top plate, and each inner node leaves the row upwards on met4 to a reset switch of its own, drawn straight over it. The gate rows stand in one column left of the binary array, where its buses are, a routing channel away from it. `sense` and the inner nodes are routed before the other nets, which pay for a track beside them, because a drive next to one of them adds to its bit's weight. The cell is 127.73 x 125.33 um (16,008 um2), so with the OTA and the comparator it takes 56,053 of the block's 60,000 um2. `make centroid` judges the binary array in place with the nets that the top cell's labels give it, and `make ringcheck` finds the outer ring and every block's ring closed.
 
 `make trimcaps` extracts the cell with `signoff extract` and writes `doc/trim_caps.md`. Magic puts a wiring capacitor between the two plates of each MIM, about 0.1 fF per um2 of plate, which only scales that capacitor, so it is taken off in proportion to the plate's area, read from the binary array's single unit. What is left on each inner node must stay under the sizing's 8 fF, and `n0`'s must be within 1 fF of the 7.5 fF that the termination was sized for.
 
@@ -237,7 +237,7 @@ Most of `n1`'s is the bottom plate of the series capacitor from `n2`, and about 
 
 The `trimsweep` bench walks all 256 codes in one 261 us transient on the extracted cell, with `p1` and the excitation at 1 MHz. `sense` is held at vcmi by an ideal source whose charge in each p2 is integrated. The code changes with every cycle and `exc` steps up in odd cycles and down in even ones, so even codes see the excitation rise and odd codes see it fall, and at the end codes 7, 6, 255 and 8 are repeated with the other step. Each code's capacitance is its charge over 1.2 V. The post, `benches/trimsweep_dnl.py`, fits the LSB between codes 0 and 255 and prints the DNL, the INL, the LSB, the largest difference between the two steps at the repeated codes, and the three C-2C weights against a nodal solve of the capacitors of the netlist that was simulated. Because the two step directions alternate along the walk, any difference between them shows in the DNL too.
 
-From `signoff sim signoff/cdc_frontend.toml trimsweep` on the extraction at the seven corners, run on 2026-12-20:
+From `taskset -c 0,1 signoff run signoff/cdc_frontend.toml` on the extraction at the seven corners, run on 2026-12-20 (an earlier `signoff sim signoff/cdc_frontend.toml trimsweep` of the same tree gave the same figures):
 
 | figure | tt | worst | row |
 |---|---|---|---|
@@ -253,7 +253,7 @@ The C-2C weights depart from 1, 2 and 4 by up to 4 percent: the inner nodes' par
 
 The reset does not bring a node down to vcmo after a rising step except at the hot corners: with the node above vcmo the switch's source is on vcmo, and its gate has 0.6 V over it less the body effect. At the end of p1 the middle node is still 131 mV above vcmo at tt and 638 mV at ss_cold. The node floats in p2 whatever its start, so no charge is lost (the two steps agree within 0.017 LSB at every corner), and the switch conducts hard from below, so the node never goes under vcmo - 0.71 V. The plan's reset to vcmo is not met there, and it is listed as `miss:trim:reset_from_above` with `tests/test_trimsweep.py::test_reset_settles_at_ss_cold` (expected to fail) beside `test_reset_settles_at_ff_hot`, which runs the first twelve cycles of the walk on the schematic.
 
-The planted fault `tests/faults/trim_unit_double.patch` draws one unit of bit 7 over its own place and the dummy's beside it, 15.42 um wide where the schematic has 6.91, which is 2.24 units. LVS of `trim_array` must fail on its size. The unit adds about 10 LSB to every code from 128 up, and the extracted sweep at tt gave a DNL of 9.2 LSB at code 128 (`signoff sim` in a patched copy, 2026-12-20). A unit drawn at twice the area would add 8 LSB, which the fit of the LSB between codes 0 and 255 brings down to 7.7 to 7.8 LSB of DNL whichever unit it is, under the 8 LSB that the fault must move, so the fault's unit spans two places.
+The planted fault `tests/faults/trim_unit_double.patch` draws one unit of bit 7 over its own place and the dummy's beside it, 15.42 um wide where the schematic has 6.91, which is 2.24 units. LVS of `trim_array` must fail on its size. The unit adds about 10 LSB to every code from 128 up, and in the run above the fault's sweep gave a DNL of 9.12 to 9.28 LSB at the seven corners, at code 128 at tt. Both fault entries failed as they must. A unit drawn at twice the area would add 8 LSB, which the fit of the LSB between codes 0 and 255 brings down to 7.7 to 7.8 LSB of DNL whichever unit it is, under the 8 LSB that the fault must move, so the fault's unit spans two places.
 
 ## Design study
 
@@ -265,6 +265,7 @@ The block's sizing is code that can be rerun for another sensor. `sensors/defaul
 | `kirlo/design/gmid.py` | gm/Id, current density, gds (at 0.3 and 0.45 V of Vds) and Vdsat of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the seven corners, swept with ngspice into `kirlo/design/tables` (`make tables`); CI re-simulates one point of each table |
 | `kirlo/design/sizing.py` | the hand sizing, the OTA's parameters (`ota_params`) and the design note |
 | `kirlo/design/comparator.py` | the comparator's parameters (`comparator_params`), its input pair from the kit's mismatch coefficient |
+| `kirlo/design/trim.py` | the trim array's parameters (`trim_params`), plate sides from the kit's MIM model, the C-2C weights by a nodal solve of any set of capacitors, and the inner nodes' parasitics from an extraction |
 | `kirlo/design/modulator.py` | the behavioural first-order incremental loop in the charge domain: sense and summing-node capacitances, the swap, the ICMFB with finite gain, its settling residue, its output's swing and its capacitors planned or switched, finite OTA gain and settling residue, the C-2C weights and the comparator offset |
 | `kirlo/kit.py` | the kit's model files of each corner, included directly for fast ngspice starts |
 
@@ -278,16 +279,16 @@ The block's sizing is code that can be rerun for another sensor. `sensors/defaul
 |---|---|
 | `kirlo/tech.py` | SKY130 layer numbers and the rule values that the drawing code uses |
 | `kirlo/params.py` | parameter classes, which refuse values outside the kit or the project's rules |
-| `kirlo/circuits/`, `kirlo/netlist.py` | netlist descriptions of the primitives, the OTA and the comparator, and their SPICE through Hdl21 or plain |
+| `kirlo/circuits/`, `kirlo/netlist.py` | netlist descriptions of the primitives, the OTA, the comparator and the trim array, and their SPICE through Hdl21 or plain |
 | `kirlo/patterns.py` | placement patterns: the order of units and fingers along each row |
-| `kirlo/layout/` | devices, taps and rings, the array router, the pair, mirror, chopper and ring generators, and the block assembly of the OTA and the comparator |
-| `kirlo/views/` | LEF abstracts, and the capacitor array report |
+| `kirlo/layout/` | devices, taps and rings, the array router, the pair, mirror, chopper and ring generators, and the block assembly of the OTA, the comparator and the trim array |
+| `kirlo/views/` | LEF abstracts, the capacitor array report, the OTA's net pairs and the trim array's inner nodes from the extraction |
 | `kirlo/checks/` | common-centroid check (`make centroid`) and guard-ring check (`make ringcheck`), both read from the GDS |
 | `kirlo/catalog.py` | the catalogued cells |
 | `kirlo/design/`, `sensors/` | the design study and the sensor descriptions |
 | `spice/`, `lef/` | committed views, equal to the rebuilt ones (`make update` renews them) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `benches/` | the benches that `signoff run` simulates, one ngspice deck each |
+| `benches/` | the benches that `signoff run` simulates, one ngspice deck each, and the posts of icmloop and trimsweep |
 | `benches/review/` | short stand-in decks behind the design review's cases |
-| `doc/` | design review table, capacitor array report, OTA net-pair capacitances, comparator note, sizing note, sign-off time budget |
+| `doc/` | design review table, capacitor array report, OTA net-pair capacitances, trim inner-node capacitances, comparator note, sizing note, sign-off time budget |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted faults in `tests/faults` |
