@@ -54,7 +54,7 @@ Findings
      - CI time did not close on two cores. The first count was about 211 ngspice starts at 6 s of model loading (21 CPU-minutes) and a 256-code alterparam sweep at 0.49 s a code, 113 CPU-minutes in all. signoff's decks include the model files directly and start in 0.3 s, which brings loading down to about one CPU-minute, but the per-code sweep cost is real.
      - high
      - Every sweep walks its points inside one transient. The 40-sample trim DNL stretch row was dropped, because mismatch adds about 0.09 LSB of DNL at 3 sigma by calculation. Each bench's time on two cores is recorded.
-     - ``taskset -c 0,1 signoff run``, with one line per bench in the CI time budget note and a total under 40 minutes. Lines are added as benches arrive (the first OTA benches in step 5), and the total can only be checked once every bench exists (step 9, not reached yet). The trim sweep walks all 256 codes, with both step directions and four repeated codes, in one 261 us transient at each corner.
+     - ``taskset -c 0,1 signoff run``, with one line per bench in the CI time budget note and a total under 40 minutes. Lines are added as benches arrive (the first OTA benches in step 5), and the total can only be checked once every bench exists (step 9, not reached yet). The trim sweep walks all 256 codes, with both step directions and four repeated codes, in one 261 us transient at each corner. With the trim array, its bench and its two faults, ``taskset -c 0,1 signoff run signoff/cdc_frontend.toml`` took 33.7 minutes on 2026-12-20, the sweep 108 s of it.
    * - R8
      - An output chopper of native nfet_03v3_nvt at 0.51 V with its gate at 0 V leaks 0.14 uS per um at ff and 125 C, which takes 4.3 dB off the first stage.
      - medium
