@@ -8,16 +8,16 @@ from pathlib import Path
 
 import numpy as np
 
+from kirlo.design.modulator import CODES
 from kirlo.design.sizing import DRAIN_CAPACITANCE
-from kirlo.design.trim import MIM_AREA, MIM_PERIMETER, MIM_SHRINK, ladder_weights
+from kirlo.design.trim import ladder_weights, mim_farads
 from kirlo.netlist import logical_lines
+from kirlo.params import LADDER_BITS
 
 CELL = "trim_array"
-CODES = 256
 # codes repeated after the walk, each with the step (+1 up, -1 down) it did not see there
 REPEATS = ((7, 1), (6, -1), (255, 1), (8, -1))
 ROWS = CODES + len(REPEATS)
-LADDER_BITS = 3
 INNER = tuple(f"n{bit}" for bit in range(LADDER_BITS))
 PASSED = (".param", ".option", ".options")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -136,9 +136,7 @@ def device_capacitors(line):
     if "cap_mim_m3_1" in model:
         if len(nodes) != 2 or "w" not in params or "l" not in params:
             fail(f"cells.spice: cannot read MIM line {line!r}")
-        w = plain(params["w"], line) + MIM_SHRINK
-        l = plain(params["l"], line) + MIM_SHRINK
-        return [(nodes[0], nodes[1], copies * (MIM_AREA * w * l + 2 * MIM_PERIMETER * (w + l)), "mim")]
+        return [(nodes[0], nodes[1], copies * mim_farads(plain(params["w"], line), plain(params["l"], line)), "mim")]
     if "nfet" in model or "pfet" in model:
         if len(nodes) != 4 or "w" not in params:
             fail(f"cells.spice: cannot read MOS line {line!r}")

@@ -258,24 +258,17 @@ def sign_error(folder):
                         for line in rows(folder)])
 
 
-def no_subcircuit(folder):
-    path = folder / "cells.spice"
-    path.write_text(path.read_text().replace(".subckt trim_array", ".subckt trim_other"))
+def netlist_edit(old, new):
+    def edit(folder):
+        path = folder / "cells.spice"
+        path.write_text(path.read_text().replace(old, new))
+    return edit
 
 
-def unreadable_device(folder):
-    path = folder / "cells.spice"
-    path.write_text(path.read_text().replace(".ends", "X9 n0 b0 sky130_fd_pr__cap_mim_m3_1 w=6.91\n.ends"))
-
-
-def unknown_device(folder):
-    path = folder / "cells.spice"
-    path.write_text(path.read_text().replace(".ends", "R1 n0 vss 1k\n.ends"))
-
-
-def garbled_capacitor(folder):
-    path = folder / "cells.spice"
-    path.write_text(path.read_text().replace(".ends", "Cw9 n0 vss 1.2x\n.ends"))
+no_subcircuit = netlist_edit(".subckt trim_array", ".subckt trim_other")
+unreadable_device = netlist_edit(".ends", "X9 n0 b0 sky130_fd_pr__cap_mim_m3_1 w=6.91\n.ends")
+unknown_device = netlist_edit(".ends", "R1 n0 vss 1k\n.ends")
+garbled_capacitor = netlist_edit(".ends", "Cw9 n0 vss 1.2x\n.ends")
 
 
 def remove_netlist(folder):

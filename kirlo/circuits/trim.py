@@ -28,14 +28,17 @@ def ladder(params):
     return found
 
 
+def binary_nets(params):
+    """The binary array's group k on bit ladder_bits + k's bottom net."""
+    return {f"c{k}": f"b{params.ladder_bits + k}" for k in range(params.binary_bits)}
+
+
 def trim_array(name, params):
     p = params
     circuit = Circuit(name, list(PORTS))
 
-    # binary bits: group k is bit ladder_bits + k
-    nets = {"top": "sense", "b": "vss"}
-    nets.update({f"c{k}": f"b{p.ladder_bits + k}" for k in range(p.binary_bits)})
-    circuit.place(cap_array("binary", p.binary), "binary", nets)
+    # binary bits under one top plate on sense
+    circuit.place(cap_array("binary", p.binary), "binary", {"top": "sense", "b": "vss", **binary_nets(p)})
 
     # C-2C section
     for device, top, bottom, side in ladder(p):
@@ -47,7 +50,7 @@ def trim_array(name, params):
 
     # bottom plate of bit k = trim k and not exc, a NAND gate and an inverter sharing each row's diffusion
     for key, row in gate_rows(p).items():
-        add_row(circuit, key, row, p)
+        add_row(circuit, key, row)
     return circuit
 
 
@@ -70,12 +73,12 @@ def gate_rows(params):
     return rows
 
 
-# device names by row kind and gate net kind
+# device names by row kind and gate net without its bit
 ROLES = {"N": {"g": "MDN", "excb": "MNB", "trim": "MNA", "exc": "MEN"},
          "P": {"g": "MDP", "excb": "MPB", "trim": "MPA", "exc": "MEP"}}
 
 
-def add_row(circuit, key, row, params):
+def add_row(circuit, key, row):
     """The devices of one gate row and its dummies, drain first in alphabetical order of the two nets."""
     gates, columns, l, wf = row
     kind = "N" if key[0] == "N" or key == "EN" else "P"
@@ -85,8 +88,7 @@ def add_row(circuit, key, row, params):
     for (gate, one, other), count in fingers_by_device(gates, columns).items():
         if gate == body:
             continue
-        role = ROLES[kind]["trim" if gate.startswith("trim") else "excb" if gate == "excb" else
-                           "exc" if gate == "exc" else "g"]
+        role = ROLES[kind][gate.rstrip("0123456789")]
         pins = {"d": one, "g": gate, "s": other, "b": body}
         circuit.devices.append(Mos(role + suffix, device, pins, round(wf * count, 6), l, count))
     for dummy in dummy_devices(device, body, [row]):

@@ -11,10 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kirlo.params import ParamError
+from kirlo.params import BINARY_BITS, LADDER_BITS, ParamError
 
-BINARY_BITS = 5
-LADDER_BITS = 3
 CODES = 2 ** (BINARY_BITS + LADDER_BITS)
 
 

@@ -25,10 +25,10 @@ DRIVER_N = (1.0, 0.35, 1)
 DRIVER_P = (2.0, 0.5, 2)
 
 
-def mim_farads(side):
-    """Capacitance of a square cap_mim_m3_1 of this capm side (um), at nominal."""
-    c = side + MIM_SHRINK
-    return MIM_AREA * c * c + 4 * MIM_PERIMETER * c
+def mim_farads(w, l=None):
+    """Capacitance of a cap_mim_m3_1 of capm w by l (um, square without l), at nominal."""
+    w, l = w + MIM_SHRINK, (w if l is None else l) + MIM_SHRINK
+    return MIM_AREA * w * l + 2 * MIM_PERIMETER * (w + l)
 
 
 def mim_side(farads):
@@ -79,6 +79,8 @@ def ladder_weights(capacitors, bits=3, sense="sense"):
         if not value >= 0:
             raise ValueError(f"capacitor {a} {b} {value!r} is not a capacitance")
         for one, other in ((a, b), (b, a)):
+            if one == sense and other in drives:
+                direct[drives[other]] += value
             if one not in index:
                 continue
             seen.add(one)
@@ -90,9 +92,6 @@ def ladder_weights(capacitors, bits=3, sense="sense"):
                 drive[k, drives[other]] += value
             if other == sense:
                 into_sense[k] += value
-        for one, other in ((a, b), (b, a)):
-            if one == sense and other in drives:
-                direct[drives[other]] += value
     missing = [net for net in inner if net not in seen]
     if missing:
         raise ValueError(f"no capacitor on {', '.join(missing)}")

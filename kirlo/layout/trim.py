@@ -3,7 +3,7 @@ nothing under it, a reset switch over each inner node and the bits' gates in one
 
 import math
 
-from kirlo.circuits.trim import PORTS, gate_rows, ladder, trim_array
+from kirlo.circuits.trim import PORTS, binary_nets, gate_rows, ladder, trim_array
 from kirlo.layout.block import PITCH, Floor, Placed, assemble, block, devices_of, on_row, rows_block, singles
 from kirlo.layout.caps import GAP_X, RIM, RING_CLEARANCE, TAB, _unit, cap_array_layout
 from kirlo.layout.draw import Box, Canvas
@@ -18,6 +18,7 @@ TAB_DEPTH = 4.5         # bottom-plate buses reach this far under the row
 JOG_Y = -1.0            # via3 at a bottom plate's tab, and the met4 from a series capacitor's to the next top plate
 BRIDGE_Y = -2.2         # via3 down to a bottom plate's bus
 TOP_CLEAR = R["capm.met3.space"] + 0.2      # capm to the inner nodes' met3 buses over the row
+SIDE_CLEAR = 2.0        # end plates to the ring, beyond RING_CLEARANCE
 
 
 def _column(axis, x):
@@ -49,18 +50,17 @@ def ladder_layout(name, params):
     reach = R["via3.size"] / 2 + R["met3.via3.enclose.end"]
     buses = []
     for k, ((_, top, bottom, _), box) in enumerate(zip(units, boxes)):
+        # a unit whose left neighbour jogs into its top plate keeps its tab to the right
+        joined = k and units[k - 1][2].startswith("n")
+        x = _column(axis, box.x1 - 1.5 if joined and not bottom.startswith("n") else box.cx)
+        cv.rect("met3", x - TAB / 2, JOG_Y - reach, x + TAB / 2, box.y0 - RIM + 0.01)
+        cut(cv, "via3", x, JOG_Y, R["via3.size"])
         if bottom.startswith("n"):
-            x = _column(axis, box.cx)
-            cv.rect("met3", x - TAB / 2, JOG_Y - reach, x + TAB / 2, box.y0 - RIM + 0.01)
-            cut(cv, "via3", x, JOG_Y, R["via3.size"])
             riser = boxes[k + 1].x0 + 1.0
             cv.rect("met4", x - 0.25, JOG_Y - 0.25, riser + 0.5, JOG_Y + 0.25)
             cv.rect("met4", riser - 0.5, JOG_Y - 0.25, riser + 0.5, boxes[k + 1].y0 + 1.0)
             continue
         # the bus is a met3 piece of its own under a met4 bridge, so that it does not merge with the plate
-        x = _column(axis, box.x1 - 1.5 if k and units[k - 1][2].startswith("n") else box.cx)
-        cv.rect("met3", x - TAB / 2, JOG_Y - reach, x + TAB / 2, box.y0 - RIM + 0.01)
-        cut(cv, "via3", x, JOG_Y, R["via3.size"])
         cv.rect("met4", x - 0.25, BRIDGE_Y - 0.25, x + 0.25, JOG_Y + 0.25)
         cut(cv, "via3", x, BRIDGE_Y, R["via3.size"])
         buses.append((bottom, cv.rect("met3", x - BUS / 2, -TAB_DEPTH, x + BUS / 2, BRIDGE_Y + reach)))
@@ -97,20 +97,17 @@ GATES = {"binary_n": ("nfet_01v8_lvt", "vss", ["N3", "N4", "N5", "N6", "N7"]),
          "ladder_p": ("pfet_01v8_lvt", "vddd", ["EP", "P0", "P1", "P2"])}
 LADDER_GAP = 4.0        # binary array to the ladder's row, room for the C-2C bits' wiring
 RESET_GAP = 1.0
-CHANNEL = 8            # routing columns between the gate column and the binary array
+CHANNEL = 8             # routing columns between the gate column and the binary array
 GATE_GAP = 3            # routing rows between two gate arrays
-SIDE_CLEAR = 2.0
 BINARY_PORTS = tuple(f"trim{k}" for k in range(3, 8))
 LADDER_PORTS = ("exc", "trim0", "trim1", "trim2", "vddd")
-TOP_PORTS = ("p1", "vcmo")
+RESET_PORTS = ("p1", "vcmo")
 
 
 def blocks(prefix, circuit, params):
     found = {}
     canvas, _ = cap_array_layout(f"{prefix}_binary", params.binary, bus_grid=PITCH)
-    nets = {"top": "sense", "b": "vss"}
-    nets.update({f"c{k}": f"b{params.ladder_bits + k}" for k in range(params.binary_bits)})
-    found["binary"] = block(f"{prefix}_binary", canvas, nets)
+    found["binary"] = block(f"{prefix}_binary", canvas, {"top": "sense", "b": "vss", **binary_nets(params)})
     names = ["sense", "vss"] + [f"b{k}" for k in range(params.bits)] + [f"n{k}" for k in range(params.ladder_bits)]
     nets = {net: net for net in names}
     nets["b"] = "vss"
@@ -159,7 +156,7 @@ def pads(at, y0, edges):
         found[port] = (round(math.floor(column / PITCH) * PITCH - (k + 1) * 2 * PITCH, 3), y0)
     # p1 and vcmo come in from the right over the resets, clear of the inner nodes' wires under them
     level = on_row(at["reset0"].box.y0)
-    for k, port in enumerate(TOP_PORTS):
+    for k, port in enumerate(RESET_PORTS):
         found[port] = (edges[1], round(level + 2 * k * PITCH, 3))
     found["sense"] = (edges[1], on_row(at["ladder"].box.y0 - LADDER_GAP / 2))
     return found
@@ -179,5 +176,4 @@ def trim_array_layout(name, params):
 def matched(name, params):
     """The matched subcells of the trim array drawn as name: (cell, parameters, dummy net, block net of each group
     that the centroid check names by index)."""
-    return [(f"{name}_binary", params.binary, "vss",
-             {f"c{k}": f"b{params.ladder_bits + k}" for k in range(params.binary_bits)})]
+    return [(f"{name}_binary", params.binary, "vss", binary_nets(params))]
