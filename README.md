@@ -28,7 +28,7 @@ Every cell is built from two-finger units that share their drain (chopper switch
 | `chopper_nvt` | native chopper | nfet_03v3_nvt | 4 / 0.5 each switch | 4 each | common centroid, two rows | p tap | 17.49 x 12.67 |
 | `chopper_p` | PMOS load chopper (design review R12) | pfet_01v8_lvt | 4 / 0.35 each switch | 4 each | common centroid, two rows | n tap | 16.10 x 12.78 |
 | `cap_array` | five binary bits, 1 to 16 units | cap_mim_m3_1 | 6.92 x 6.92 capm, 99.97 fF a unit | 31 units, 32 dummies | point-symmetric 5 x 7 grid in a ring of dummies | p tap | 88.21 x 89.00 |
-| `trim_array` | 8-bit baseline trim: five binary bits, three C-2C bits, their drivers and inner-node resets | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8_lvt | 6.91 x 6.91 capm unit (100.04 fF), C-2C 9.84 and 6.64 | 31 units, 32 dummies, 7 C-2C capacitors | binary grid as `cap_array`, C-2C in one row without a plane | p tap | 152.53 x 125.33 |
+| `trim_array` | 8-bit baseline trim: five binary bits, three C-2C bits, their drivers and inner-node resets | cap_mim_m3_1, nfet_01v8_lvt, pfet_01v8_lvt | 6.91 x 6.91 capm unit (100.04 fF), C-2C 9.84 and 6.64 | 31 units, 32 dummies, 7 C-2C capacitors | binary grid as `cap_array`, C-2C in one row without a plane | p tap | 127.73 x 125.33 |
 | `guard_ring_p`, `guard_ring_n`, `guard_ring_double` | the ring primitive alone | | | | | p, n, p inside n | 4.93, 5.04, 7.14 square |
 
 Sizes are from the LEF check of `signoff run signoff/cdc_frontend.toml` on 2026-12-19 (no corner), and that of `trim_array` on 2026-12-20. The `ota` cell is catalogued too, with the parameters that the sizing gives the default sensor; it is described under OTA layout. The `comparator` cell is catalogued with the parameters of `kirlo.design.comparator` and is described under Comparator, and `trim_array` with those of `kirlo.design.trim` under Trim array. The ring cells hold no device, and signoff's LVS refuses such a cell, so their LVS items stay open in `signoff/pending` with a `tool:` reason, and `make ringcheck` stands in for them.
@@ -100,7 +100,7 @@ Every bench but icmloop closes the loop through the differential output only, wi
 
 The OTA's supply current, 52.8 to 53.6 uA with its reference on the extraction, leaves the front end with the comparator's average of under 1 uA inside the specification's 60 uA, and is up to 0.6 uA over the plan's budget of 54 uA for both at ss_cold; the ICMFB takes 11.5 uA where the plan allowed 10. The ICMFB's residue meets R14's 0.05 at every corner; the sizing note's model, 1 / (1 + T) with the amplifier's gain at the top of the far plates' swing and the settling in p2, gives 0.014 to 0.024, and `tests/test_ota.py::test_icmfb_against_the_note` holds the bench within a factor of 2 of it at ss_hot. In the behavioural loop a residue r lowers the gain by r x `sense` / C_T, because `sense` carries its share of the common-mode error into each reset on the node that took the packet: 4.2 to 6.6 LSB at the ends of the span on the extraction, against the stretch conversion row's 1 LSB (`miss:icmfb:gain_error`). The level does not matter: reset into `sense` under the swap it alternates in sign and cancels over a conversion, and the far plates stay more than 88 mV inside their swing with it.
 
-The chopped offset misses the stretch row of plus and minus 100 uV. What the choppers leave is the mismatch of the NMOS and PMOS cascodes, which sit after the output and load choppers: a millivolt at an NMOS cascode moves the input by about 37 uV through the output conductance of the folding node. With each output 0.3 V from vcmo, the whole swing of the plan, the weak-inversion sensing pairs follow the higher output, the common mode rises at the cold corners and the second-stage loads keep only 21 mV at ss and -40 C. Both are listed in `signoff/pending`.
+The chopped offset misses the stretch row of plus and minus 100 uV. What the choppers leave is the mismatch of the NMOS and PMOS cascodes, which sit after the output and load choppers: a millivolt at an NMOS cascode moves the input by about 37 uV through the output conductance of the folding node. With each output 0.3 V from vcmo, the whole swing of the plan, the weak-inversion sensing pairs follow the higher output, the common mode rises at the cold corners and the second-stage loads keep only 21 mV at ss and -40 C. Mismatch also moves the output common mode at rest well outside the corner range in the table above, and at this swing it takes the DC loop gain under the specification's 60 dB at tt as well as at ss and -40 C, so the full swing is not usable. Both are listed in `signoff/pending`.
 
 Two facts of the kit's models shape the sizes. The kit's ngspice set-up asks for HSPICE compatibility (`set ngbehavior=hsa`), which makes BSIM4 bin a multi-finger device on its finger width, and signoff and `kirlo.kit` both run that way. Without it a 4 x 2 um pfet_01v8_lvt bins as one 8 um device and carries 40 percent less current. Mirror ratios are kept as finger ratios in each family (same L and finger width), because the kit's narrow-width behaviour makes a 0.5 um finger carry a different current per micron than a 2 um one.
 
